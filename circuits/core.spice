@@ -12,11 +12,13 @@ xtg2p m1 rstb out vdd sg13_hv_pmos w=2.5u l=0.4u
 * minimum size, it only holds m1 at vref
 xs3 m1 s3 vref vss sg13_hv_nmos w=0.5u l=0.45u
 
-* range t cell, same sizes and wells as the reset cell
+* range t cell
+* tgb joins sum in the high range, so its pmos well is at vref as well and its width
+* follows tga. p1 stays at or below vref in the low range, which keeps that drain reverse-biased.
 xtgan sum hi m2 vss sg13_hv_nmos w=1u l=0.45u
 xtgap sum hib m2 vref sg13_hv_pmos w=1.6u l=0.4u
 xtgbn m2 hi p1 vss sg13_hv_nmos w=1u l=0.45u
-xtgbp m2 hib p1 vdd sg13_hv_pmos w=2.5u l=0.4u
+xtgbp m2 hib p1 vref sg13_hv_pmos w=1.6u l=0.4u
 xs2 m2 s2 vref vss sg13_hv_nmos w=0.5u l=0.45u
 
 * capacitor bank, 25.82 um square is 1.00 pF at 1.5 fF/um2
