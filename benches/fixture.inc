@@ -1,7 +1,10 @@
-* reference through its source resistance
-* It ramps with vdd in transients, so that their operating point at zero supply is
-* trivial; with 1.5 V against unpowered wells the solver fell back to a transient one.
-* Operating-point analyses take its dc value.
+* supplies and reference ramped from zero
+* Transients start from a trivial operating point at zero supply. An operating point of
+* the kit buffers, latches and integrator together failed in about one mismatch sample
+* in ten, and with 1.5 V against unpowered wells the solver fell back to a transient one.
+* Operating-point and noise analyses take the dc values.
+vdd vdd 0 dc {vdd} pwl(0 0 0.2u 0 0.7u {vdd})
+vddl vddl 0 dc {vddl} pwl(0 0 0.2u {vddl})
 vref0 vref_src 0 dc 1.5 pwl(0 0 0.2u 0 0.7u 1.5)
 rref vref_src vref 100
 

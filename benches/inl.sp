@@ -7,12 +7,6 @@ wolframcup integral nonlinearity, low range
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * 10 nA for 100 us from 10 us, reset open at 8 us
 .param tr=1n
 vrst rst_src 0 pwl(0 {vddl} 8u {vddl} {8u+tr} 0)

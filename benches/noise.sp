@@ -7,9 +7,6 @@ wolframcup output noise, low range integrating
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-
 * controls held at low-range integrate levels
 vrst rst_src 0 0
 vs3 s3_src 0 {vddl}

@@ -7,12 +7,6 @@ wolframcup reset pedestal, low range
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * reset opens at 8 us, s3 closes one clock later
 * 1 nA from 11 us to 31 us calibrates the low-range capacitance
 .param tr=1n

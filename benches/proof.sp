@@ -7,11 +7,6 @@ wolframcup proof, 10 pA for 1 ms read in both ranges
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
 .include benches/sequencer.inc
 
 * low-range window from gate at 5 us, beam 5.8 us to 1005.8 us, gate falls at 1006 us

@@ -7,12 +7,6 @@ wolframcup range ratio, equal 125 mV swings
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * high range: reset open at 8 us, 100 nA from 9 us to 19 us (1 pC)
 * reset closed at 21 us, range to low at 22 us, open again at 25 us
 * low range: 12.5 nA from 26 us to 36 us (125 fC)

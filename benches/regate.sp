@@ -7,10 +7,6 @@ wolframcup full-scale high-range read followed by the shortest reset
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * high range, reset open at 8 us, 1 uA from 9 us to 17 us (8 pC)
 * s3 opens at 17.5 us, the reset is closed from 17.6 us for 16 clocks, then opens again
 .param tr=1n

@@ -7,12 +7,6 @@ wolframcup short window, 10 nA for 10 us starting at the latest time after gate
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * control ports from bench sources, on the clock edges that the sequencer gives for
 * gate rising 1.2 ns after a clock edge, its worst phase (tests/sequencer_tb.sv checks
 * the latency): reset opens 3 clocks after gate, s3 closes one clock later and sample

@@ -7,12 +7,6 @@ wolframcup supply current, power-down then integrating
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* supplies ramped from zero, so that the operating point is trivial
-* An operating point of the kit buffers, latches and integrator together failed in
-* about one mismatch sample in ten, while the same circuit always starts from a ramp.
-vdd vdd 0 pwl(0 0 0.2u 0 0.7u {vdd})
-vddl vddl 0 pwl(0 0 0.2u {vddl})
-
 * asleep to 20 us, awake with the reset closed to 25 us, then integrating low range
 .param tr=1n
 vrst rst_src 0 pwl(0 {vddl} 25u {vddl} {25u+tr} 0)
