@@ -1,4 +1,4 @@
-wolframcup integrator loop gain, broken at the summing node
+wolframcup loop gains: the integrator broken at the summing node, each gain boost at its output
 .include circuits/core.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
@@ -33,7 +33,21 @@ viinj iinj 0 dc 0 ac 0
 einj probe sum vinj 0 1
 vprobe inn probe 0
 ginj 0 inn iinj 0 1
-xota vref inn out ib_ota pd_h pd_hb vdd 0 ota
+xotacore vref inn out ib_ota pd_h pd_hb vdd 0 fm fo vgm_gate vgo_gate yn ota_core
+
+* gain boosts, each with a double injection between its output and the cascode gate
+xboostout fo yn vgo ib_ota pd_h vdd 0 gain_boost
+vvout vinj_out 0 dc 0 ac 0
+viout iinj_out 0 dc 0 ac 0
+eout probe_out vgo vinj_out 0 1
+vprobe_out vgo_gate probe_out 0
+gout 0 vgo_gate iinj_out 0 1
+xboostmirror fm yn vgm ib_ota pd_h vdd 0 gain_boost
+vvmirror vinj_mirror 0 dc 0 ac 0
+vimirror iinj_mirror 0 dc 0 ac 0
+emirror probe_mirror vgm vinj_mirror 0 1
+vprobe_mirror vgm_gate probe_mirror 0
+gmirror 0 vgm_gate iinj_mirror 0 1
 xbias ib_ota ib_fol pd_h pd_hb vdd 0 bias
 xfol out vout ib_fol pd_h pd_hb vdd 0 follower
 cload vout 0 2p
@@ -114,5 +128,57 @@ run
 let iy_re = real(i(vprobe))
 let iy_im = imag(i(vprobe))
 wrdata loop_current_high iy_re iy_im
+
+* boost out, low range integrating
+alterparam rst_on=0
+alterparam hi_on=0
+reset
+op
+let i_supply = -i(vdd)
+let v_out = v(out)
+let v_ref = v(vref)
+print i_supply v_out v_ref > loop_op_boost_out
+alter vvinj ac=0
+alter viinj ac=0
+alter vvout ac=1
+alter viout ac=0
+run
+let tv = -v(vgo)/v(vgo_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_voltage_boost_out tv_re tv_im
+alter vvout ac=0
+alter viout ac=1
+run
+let iy_re = real(i(vprobe_out))
+let iy_im = imag(i(vprobe_out))
+wrdata loop_current_boost_out iy_re iy_im
+alter viout ac=0
+
+* boost mirror, low range integrating
+alterparam rst_on=0
+alterparam hi_on=0
+reset
+op
+let i_supply = -i(vdd)
+let v_out = v(out)
+let v_ref = v(vref)
+print i_supply v_out v_ref > loop_op_boost_mirror
+alter vvinj ac=0
+alter viinj ac=0
+alter vvmirror ac=1
+alter vimirror ac=0
+run
+let tv = -v(vgm)/v(vgm_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_voltage_boost_mirror tv_re tv_im
+alter vvmirror ac=0
+alter vimirror ac=1
+run
+let iy_re = real(i(vprobe_mirror))
+let iy_im = imag(i(vprobe_mirror))
+wrdata loop_current_boost_mirror iy_re iy_im
+alter vimirror ac=0
 .endc
 .end

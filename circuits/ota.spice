@@ -1,4 +1,14 @@
 .subckt ota inp inn out ib pd pdb vdd vss
+xcore inp inn out ib pd pdb vdd vss fm fo vgm vgo yn ota_core
+
+* gain boost
+* a plain cascode gave 59 dB at out = 0.35 V, so each fold node is regulated to yn.
+* the mirror side matches the output side, so both sinks see the same v_ds and the offset stays under 20 uV
+xboostout fo yn vgo ib pd vdd vss gain_boost
+xboostmirror fm yn vgm ib pd vdd vss gain_boost
+.ends ota
+
+.subckt ota_core inp inn out ib pd pdb vdd vss fm fo vgm vgo yn
 
 * reference diode and tail
 * 1 uA/sq keeps the mirrors in strong inversion
@@ -20,23 +30,6 @@ xsink2 fo nb vss vss sg13_hv_nmos w=250u l=4u ng=10
 * nmos cascodes, 24 uA near weak inversion for the lowest vdsat
 xcasn1 a vgm fm vss sg13_hv_nmos w=50u l=1u ng=5
 xcasn2 out vgo fo vss sg13_hv_nmos w=50u l=1u ng=5
-
-* gain boost, output side
-* a plain cascode gave 59 dB at out = 0.35 V, so each fold node is regulated to yn.
-* the pmos bulks sit at vdd so that the body effect holds v_sg 0.4 V above the cascode v_gs.
-xbtail2 bs2 ib vdd vdd sg13_hv_pmos w=8u l=2u
-xbin21 vgo fo bs2 vdd sg13_hv_pmos w=12u l=2u
-xbin22 bd2 yn bs2 vdd sg13_hv_pmos w=12u l=2u
-xbload21 bd2 bd2 vss vss sg13_hv_nmos w=6u l=2u
-xbload22 vgo bd2 vss vss sg13_hv_nmos w=6u l=2u
-
-* gain boost, mirror side
-* matches the output side, so both sinks see the same v_ds and the offset stays under 20 uV
-xbtail1 bs1 ib vdd vdd sg13_hv_pmos w=8u l=2u
-xbin11 vgm fm bs1 vdd sg13_hv_pmos w=12u l=2u
-xbin12 bd1 yn bs1 vdd sg13_hv_pmos w=12u l=2u
-xbload11 bd1 bd1 vss vss sg13_hv_nmos w=6u l=2u
-xbload12 vgm bd1 vss vss sg13_hv_nmos w=6u l=2u
 
 * pmos cascode mirror, strong inversion for low noise, plenty of room below vdd
 xcasp1 a vcp b vdd sg13_hv_pmos w=20u l=2u
@@ -68,9 +61,20 @@ xpd2 a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u
 xpd3 vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.4u
 xpd4 nb pd vss vss sg13_hv_nmos w=1u l=0.45u
 xpd5 vcn pd vss vss sg13_hv_nmos w=1u l=0.45u
-xpd6 vgo pd vss vss sg13_hv_nmos w=1u l=0.45u
-xpd7 vgm pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * output clamp to vref while powered down
 xclamp out pd inp vss sg13_hv_nmos w=1u l=0.45u
-.ends ota
+.ends ota_core
+
+.subckt gain_boost in ref out ib pd vdd vss
+* the pmos bulks sit at vdd so that the body effect holds v_sg 0.4 V above the cascode v_gs.
+xtail s ib vdd vdd sg13_hv_pmos w=8u l=2u
+xin out in s vdd sg13_hv_pmos w=12u l=2u
+xref d ref s vdd sg13_hv_pmos w=12u l=2u
+xload1 d d vss vss sg13_hv_nmos w=6u l=2u
+xload2 out d vss vss sg13_hv_nmos w=6u l=2u
+xpd out pd vss vss sg13_hv_nmos w=1u l=0.45u
+* 0.25 pF puts the boost loop's crossing near 11 MHz, below the fold-node pole.
+* Without it the loop crossed at 37 MHz with 43 deg of margin at tt.
+xcomp out vss cap_cmim w=12.9u l=12.9u
+.ends gain_boost

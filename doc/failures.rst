@@ -67,3 +67,13 @@ Proof run time
 --------------
 
 With ``abstol`` at 1 fA the proof ran for over an hour at every corner and was stopped. Scratch runs of the proof deck with 50 us windows showed why: the low range took 4 Newton iterations and 200 time points a microsecond, the high range 17 iterations and 850 time points, and 1 ms of high range would have taken about 3.7 hours at tt. The device currents of the closed range switches are computed only to about 10 fA, so a 1 fA tolerance is met only by chance. At 0.1 pA the high range takes 3 iterations a step, and the 50 us windows read 0.494 and 0.499 fC at tt, 0.551 and 0.610 fC at fast, within 0.2% of the 1 fA runs. The same window at slow with 1 fA read 0.24 and -0.39 fC for 0.45 fC, while the ADC capacitor, held by its open switch, drifted by 1.2 uV every 10 us; at 0.1 pA it held and the reads were 0.445 and 0.453 fC. The proof now sets ``abstol`` to 0.1 pA. Its bench clock also has 10 ns edges instead of 200 ps, since every sharp edge restarted the solver's step at about 20 ps: this cut the time points of the low range from 290 to 200 a microsecond. Three other ways failed in scratch runs at tt: KLU took the same 32 s as the default solver for 25 us; a clock made inside XSPICE from a NAND with 50 ns delay stopped at the wake with "time reversal in Icarus Shim VPI", since the analog step that followed a clock event was rejected after Icarus had passed it; and a triangle clock (50 ns edges, no flat top) ran at 10 time points a microsecond, fewer than its edges, and the sequencer never left SLEEP; the cause was not looked into further. At fast, 85 C, the high range reads about 1 pA more than the low range, the same at both tolerances: it is the drain junction of the TGb PMOS, whose well is at ``vdd`` and which joins the summing node only in the high range.
+
+Gain-boost loop margin
+----------------------
+
+Each gain-boost amplifier and its cascode form a local loop, which no bench had broken open. Broken at the booster output by double injection in the low-range integrating state, the loops crossed at 37 MHz with 47 deg (output side) and 43 deg (mirror side) at tt (``signoff sim signoff/wolframcup.toml loop --corner tt``), because the fold node with the input pair's drains puts a pole close to that crossing. A 0.25 pF cap_cmim from each booster output to ``vss`` moves the crossing to 10 to 13 MHz. The boost loops now read 76 to 78 deg at tt, slow and fast, and the integrator loop lost 2 deg (75 deg worst, at fast).
+
+High-range leakage through TGb
+------------------------------
+
+TGb joins the summing node in the high range, and its PMOS well sat at ``vdd``. The proof at fast, 85 C read 12.19 fC in the high range against 11.06 fC in the low range, about 1.1 pA from that drain junction. TGb's PMOS now sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` follows ``out`` downward from ``vref``, so that junction stays reverse-biased. The leakage deck has a high-range window beside the low-range one and reads -0.029 pA high and -0.015 pA low at fast, 85 C (``signoff sim signoff/wolframcup.toml leakage --corner fast``).

@@ -48,10 +48,20 @@ def pedestal(folder):
 
 def leakage(folder):
     table = read_table(folder / "leakage.txt")
+    times = read_scalars(folder / "leakage_times.txt")
     t, v = column(table, "time"), column(table, "v(vout)")
-    c_low = measure.capacitance(1e-9, measure.slope(t, v, 15e-6, 60e-6))
-    leak = measure.input_current(c_low, measure.slope(t, v, 0.2e-3, 2.1e-3))
-    return {"leak_pa": leak * 1e12, "c_low_pf": c_low * 1e12}
+    figures = {}
+    for leak_name, c_name, start, current in (
+        ("leak_pa", "c_low_pf", 0.0, times["i_cal_low"]),
+        ("leak_high_pa", "c_high_pf", times["t_half"], times["i_cal_high"]),
+    ):
+        # the first 4 us of the calibration current carry the input network's step
+        output_slope = measure.slope(t, v, start + times["t_cal"] + 4e-6, start + times["t_cal_end"] - 1e-6)
+        feedback = measure.capacitance(current, output_slope)
+        leak = measure.input_current(feedback, measure.slope(t, v, start + times["t_leak"], start + times["t_half"]))
+        figures[leak_name] = leak * 1e12
+        figures[c_name] = feedback * 1e12
+    return figures
 
 
 def inl(folder):
@@ -115,7 +125,7 @@ def supply(folder):
 def loop(folder):
     figures = {}
     margins = []
-    for config in ("reset", "low", "high"):
+    for config in ("reset", "low", "high", "boost_out", "boost_mirror"):
         op = read_scalars(folder / f"loop_op_{config}")
         if abs(op["v_out"] - op["v_ref"]) > 0.05 or op["i_supply"] < 100e-6:
             raise MeasureError(f"{config}: the operating point is not the integrating one: {op}")
@@ -134,7 +144,8 @@ def loop(folder):
         figures[f"pm_{config}_deg"] = margin
         figures[f"ugf_{config}_mhz"] = crossing / 1e6
         margins.append(margin)
-    figures["pm_deg"] = measure.worst_low(margins)
+    figures["pm_deg"] = measure.worst_low(margins[:3])
+    figures["pm_boost_deg"] = measure.worst_low(margins[3:])
     return figures
 
 def reads(t, adc, sample, hold, capacitance):
