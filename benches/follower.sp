@@ -8,6 +8,13 @@ follower settling into the adc sampling load, gain and linearity
 .param ibias={vdd < 3.15 ? 7.6u : (vdd > 3.45 ? 13.7u : 10.2u)}
 .param edge=1n
 
+* strobes
+* Two reads of t_strobe each, from t_first and t_second, each 5 ns after its precharge opens.
+.param t_first=1.005u t_second=2.005u t_strobe=100n
+.csparam t_first={t_first}
+.csparam t_second={t_second}
+.csparam t_strobe={t_strobe}
+
 vdd vdd 0 dc {vdd}
 
 * ota output, through its output resistance
@@ -35,11 +42,15 @@ xpp pre_node ppb cs vdd sg13_hv_pmos w=20u l=0.4u
 vpre pre_src 0 dc 0
 rpre pre_src pre_node 100
 
-* switch drives, 100 ns strobes after the precharge opens
-vsn sn_src 0 pwl(0 0 1.005u 0 {1.005u+edge} {vdd} 1.105u {vdd} {1.105u+edge} 0 2.005u 0 {2.005u+edge} {vdd} 2.105u {vdd} {2.105u+edge} 0)
-vspb spb_src 0 pwl(0 {vdd} 1.005u {vdd} {1.005u+edge} 0 1.105u 0 {1.105u+edge} {vdd} 2.005u {vdd} {2.005u+edge} 0 2.105u 0 {2.105u+edge} {vdd})
-vpn pn_src 0 pwl(0 {vdd} 1u {vdd} {1u+edge} 0 1.2u 0 {1.2u+edge} {vdd} 2u {vdd} {2u+edge} 0)
-vppb ppb_src 0 pwl(0 0 1u 0 {1u+edge} {vdd} 1.2u {vdd} {1.2u+edge} 0 2u 0 {2u+edge} {vdd})
+* switch drives
+vsn sn_src 0 pwl(0 0 {t_first} 0 {t_first+edge} {vdd} {t_first+t_strobe} {vdd} {t_first+t_strobe+edge} 0
++ {t_second} 0 {t_second+edge} {vdd} {t_second+t_strobe} {vdd} {t_second+t_strobe+edge} 0)
+vspb spb_src 0 pwl(0 {vdd} {t_first} {vdd} {t_first+edge} 0 {t_first+t_strobe} 0 {t_first+t_strobe+edge} {vdd}
++ {t_second} {vdd} {t_second+edge} 0 {t_second+t_strobe} 0 {t_second+t_strobe+edge} {vdd})
+vpn pn_src 0 pwl(0 {vdd} {t_first-5n} {vdd} {t_first-5n+edge} 0 {t_first+195n} 0 {t_first+195n+edge} {vdd}
++ {t_second-5n} {vdd} {t_second-5n+edge} 0)
+vppb ppb_src 0 pwl(0 0 {t_first-5n} 0 {t_first-5n+edge} {vdd} {t_first+195n} {vdd} {t_first+195n+edge} 0
++ {t_second-5n} 0 {t_second-5n+edge} {vdd})
 rsn sn_src sn 500
 rspb spb_src spb 500
 rpn pn_src pn 500
@@ -84,12 +95,18 @@ let pre_b = out_lo + 1
 set out_lo = $&out_lo
 set pre_b = $&pre_b
 
-* precharged 1 V below, then 1 V above
-alter vpre pwl = [ 0 $pre_a 1.1u $pre_a 1.15u $pre_b ]
-tran 0.1n 2.2u 0 0.5n
+* precharged 1 V below, then 1 V above, the precharge level moved between the reads
+let switch_start = t_first + 95e-9
+let switch_stop = t_first + 145e-9
+let stop = t_second + 195e-9
+set switch_start = $&switch_start
+set switch_stop = $&switch_stop
+set stop = $&stop
+alter vpre pwl = [ 0 $pre_a $switch_start $pre_a $switch_stop $pre_b ]
+tran 0.1n $stop 0 0.5n
 wrdata follower_settle.txt v(cs)
 let out_hi = $out_hi
 let out_lo = $out_lo
-print out_hi out_lo > follower_levels.txt
+print out_hi out_lo t_first t_second t_strobe > follower_levels.txt
 .endc
 .end

@@ -7,27 +7,42 @@ wolframcup range ratio, equal 125 mV swings
 .include circuits/channel.spice
 .include benches/fixture.inc
 
-* high range: reset open at 8 us, 100 nA from 9 us to 19 us (1 pC)
-* reset closed at 21 us, range to low at 22 us, open again at 25 us
-* low range: 12.5 nA from 26 us to 36 us (125 fC)
-* reset closed at 38 us, open at 41 us, low range again with 1% more charge from 42 us to 52 us
-.param tr=1n
-vrst rst_src 0 pwl(0 {vddl} 8u {vddl} {8u+tr} 0 21u 0 {21u+tr} {vddl} 25u {vddl} {25u+tr} 0 38u 0 {38u+tr} {vddl} 41u {vddl} {41u+tr} 0)
-vs3 s3_src 0 pwl(0 0 8.1u 0 {8.1u+tr} {vddl} 20.9u {vddl} {20.9u+tr} 0 25.1u 0 {25.1u+tr} {vddl} 37.9u {vddl} {37.9u+tr} 0 41.1u 0 {41.1u+tr} {vddl})
-vhi hi_src 0 pwl(0 {vddl} 22u {vddl} {22u+tr} 0)
-vs2 s2_src 0 pwl(0 0 22.1u 0 {22.1u+tr} {vddl})
+* windows
+* Three charges of t_q each: 1 pC in the high range from t_high, 125 fC in the low range
+* from t_low, and 1% more from t_raised. The reset opens 1 us before each charge and
+* closes 2 us after it, and the range changes to low 1 us after the first closing.
+.param tr=1n t_high=9u t_low=26u t_raised=42u t_q=10u
+.param i_high=100n i_low=12.5n i_raised={1.01*i_low}
+.csparam t_high={t_high}
+.csparam t_low={t_low}
+.csparam t_raised={t_raised}
+.csparam t_q={t_q}
+.csparam q_high={i_high*t_q}
+.csparam q_low={i_low*t_q}
+
+vrst rst_src 0 pwl(0 {vddl} {t_high-1u} {vddl} {t_high-1u+tr} 0
++ {t_high+t_q+2u} 0 {t_high+t_q+2u+tr} {vddl} {t_low-1u} {vddl} {t_low-1u+tr} 0
++ {t_low+t_q+2u} 0 {t_low+t_q+2u+tr} {vddl} {t_raised-1u} {vddl} {t_raised-1u+tr} 0)
+vs3 s3_src 0 pwl(0 0 {t_high-0.9u} 0 {t_high-0.9u+tr} {vddl}
++ {t_high+t_q+1.9u} {vddl} {t_high+t_q+1.9u+tr} 0 {t_low-0.9u} 0 {t_low-0.9u+tr} {vddl}
++ {t_low+t_q+1.9u} {vddl} {t_low+t_q+1.9u+tr} 0 {t_raised-0.9u} 0 {t_raised-0.9u+tr} {vddl})
+vhi hi_src 0 pwl(0 {vddl} {t_high+t_q+3u} {vddl} {t_high+t_q+3u+tr} 0)
+vs2 s2_src 0 pwl(0 0 {t_high+t_q+3.1u} 0 {t_high+t_q+3.1u+tr} {vddl})
 vpd pd_src 0 0
 vadcon adc_on 0 {vdd}
 vadconb adc_onb 0 0
-idet vref iin pwl(0 0 9u 0 {9u+tr} 100n 19u 100n {19u+tr} 0 26u 0 {26u+tr} 12.5n 36u 12.5n {36u+tr} 0 42u 0 {42u+tr} 12.625n 52u 12.625n {52u+tr} 0)
+idet vref iin pwl(0 0 {t_high} 0 {t_high+tr} {i_high} {t_high+t_q} {i_high} {t_high+t_q+tr} 0
++ {t_low} 0 {t_low+tr} {i_low} {t_low+t_q} {i_low} {t_low+t_q+tr} 0
++ {t_raised} 0 {t_raised+tr} {i_raised} {t_raised+t_q} {i_raised} {t_raised+t_q+tr} 0)
 
 .save v(vout)
 .options reltol=1e-5
-.tran 2n 54u 0 20n
+.tran 2n {t_raised+t_q+2u} 0 20n
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata ratio.txt v(vout)
+print t_high t_low t_raised t_q q_high q_low > ratio_times.txt
 .endc
 .end

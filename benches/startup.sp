@@ -2,7 +2,10 @@ bias start-up after a supply ramp and after power-down
 
 .include circuits/bias.spice
 
-.param tramp=100u tpd=130u twake=150u tedge=2n
+.param tramp=100u tpd=130u twake=150u tend=170u tedge=2n
+.csparam tramp={tramp}
+.csparam twake={twake}
+.csparam tend={tend}
 
 * supplies, one source for the bias and one for each load, same ramp
 vdd vdd 0 dc 0 pwl(0 0 {tramp} {vdd})
@@ -40,14 +43,16 @@ op
 let iota_op = -i(vota)
 let ifol_op = -i(vfol)
 let ibias_op = -i(vdd)
-print iota_op ifol_op ibias_op > startup_op.txt
+print iota_op ifol_op ibias_op tramp twake tend > startup_op.txt
 
 * ramp, power-down, wake
 alter vdd dc = 0
 alter vota dc = 0
 alter vfol dc = 0
 alter vpdb dc = 0
-tran 1n 170u 0 20n
+let tend_value = tend
+set tend_value = $&tend_value
+tran 1n $tend_value 0 20n
 let i_iota = -i(vota)
 let i_all = -i(vdd) - i(vota) - i(vfol)
 set wr_singlescale

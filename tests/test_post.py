@@ -14,6 +14,10 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def times(path, **values):
+    path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in values.items()))
+
+
 def ramp_with(t, segments, start=2.28):
     """piecewise output from ("step", time, volts) and (stop, start, volts per second) entries"""
     v = np.full_like(t, start)
@@ -33,27 +37,59 @@ def test_pedestal_recovers_charge_and_capacitance(tmp_path, charge):
     # 1 nA from 11 us to 31 us, pedestal step at 8.1 us
     v = ramp_with(t, [("step", 8.1e-6, -charge / capacitance), (31e-6, 11e-6, -1e-9 / capacitance)])
     write(tmp_path / "pedestal.txt", {"time": t, "v(vout)": v})
+    times(tmp_path / "pedestal_times.txt", t_open=8e-6, t_cal=11e-6, t_cal_end=31e-6, i_cal=1e-9)
     figures = post.pedestal(tmp_path)
     assert figures["q_ped_fc"] == pytest.approx(charge * 1e15, rel=1e-3)
     assert figures["c_low_pf"] == pytest.approx(1.1, rel=1e-3)
 
 
-def test_leakage_recovers_known_current(tmp_path):
+def test_pedestal_follows_the_deck_times(tmp_path):
     capacitance = 0.9e-12
-    t = np.linspace(0, 2.1e-3, 21001)
-    v = ramp_with(t, [(61e-6, 11e-6, -1e-9 / capacitance), (2.1e-3, 61e-6, -0.5e-12 / capacitance)])
-    write(tmp_path / "leakage.txt", {"time": t, "v(vout)": v})
+    t = np.linspace(0, 50e-6, 50001)
+    # retimed: reset opens at 14 us, 2 nA from 20 us to 45 us
+    v = ramp_with(t, [("step", 14.1e-6, -3e-15 / capacitance), (45e-6, 20e-6, -2e-9 / capacitance)])
+    write(tmp_path / "pedestal.txt", {"time": t, "v(vout)": v})
+    times(tmp_path / "pedestal_times.txt", t_open=14e-6, t_cal=20e-6, t_cal_end=45e-6, i_cal=2e-9)
+    figures = post.pedestal(tmp_path)
+    assert figures["q_ped_fc"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["c_low_pf"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_pedestal_refuses_missing_times(tmp_path):
+    t = np.linspace(0, 35e-6, 3501)
+    write(tmp_path / "pedestal.txt", {"time": t, "v(vout)": 2.28 - 1e3 * t})
+    with pytest.raises(MeasureError):
+        post.pedestal(tmp_path)
+    (tmp_path / "pedestal_times.txt").write_text("t_open = 8e-06\nt_cal = 1.1e-05\n")
+    with pytest.raises(MeasureError):
+        post.pedestal(tmp_path)
+
+
+def write_leakage(folder, low, high, leak_low, leak_high):
+    """two halves of 2.1 ms, each calibrated from 11 us to 61 us and reset at its start"""
+    t = np.linspace(0, 4.2e-3, 42001)
+    v = ramp_with(t, [(61e-6, 11e-6, -1e-9 / low), (2.1e-3, 61e-6, -leak_low / low)])
+    second = t >= 2.1e-3
+    v[second] = ramp_with(t[second] - 2.1e-3, [(61e-6, 11e-6, -8e-9 / high), (2.1e-3, 61e-6, -leak_high / high)])
+    write(folder / "leakage.txt", {"time": t, "v(vout)": v})
+    times(folder / "leakage_times.txt", t_half=2.1e-3, t_cal=11e-6, t_cal_end=61e-6, t_leak=0.2e-3,
+          i_cal_low=1e-9, i_cal_high=8e-9)
+
+
+def test_leakage_recovers_known_currents(tmp_path):
+    write_leakage(tmp_path, 0.9e-12, 7.3e-12, 0.5e-12, 1.2e-12)
     figures = post.leakage(tmp_path)
     assert figures["leak_pa"] == pytest.approx(0.5, rel=0.02)
+    assert figures["leak_high_pa"] == pytest.approx(1.2, rel=0.02)
     assert figures["c_low_pf"] == pytest.approx(0.9, rel=0.02)
+    assert figures["c_high_pf"] == pytest.approx(7.3, rel=0.02)
 
 
 def test_leakage_out_of_the_input(tmp_path):
-    capacitance = 1.1e-12
-    t = np.linspace(0, 2.1e-3, 21001)
-    v = ramp_with(t, [(61e-6, 11e-6, -1e-9 / capacitance), (2.1e-3, 61e-6, 1.5e-12 / capacitance)])
-    write(tmp_path / "leakage.txt", {"time": t, "v(vout)": v})
-    assert post.leakage(tmp_path)["leak_pa"] == pytest.approx(-1.5, rel=0.02)
+    write_leakage(tmp_path, 1.1e-12, 8.8e-12, -1.5e-12, 0.2e-12)
+    figures = post.leakage(tmp_path)
+    assert figures["leak_pa"] == pytest.approx(-1.5, rel=0.02)
+    assert figures["leak_high_pa"] == pytest.approx(0.2, rel=0.05)
 
 
 def test_ratio_recovers_capacitances(tmp_path):
@@ -67,6 +103,7 @@ def test_ratio_recovers_capacitances(tmp_path):
         (52e-6, 42e-6, -12.625e-9 / low),
     ])
     write(tmp_path / "ratio.txt", {"time": t, "v(vout)": v})
+    times(tmp_path / "ratio_times.txt", t_high=9e-6, t_low=26e-6, t_raised=42e-6, t_q=10e-6, q_high=1e-12, q_low=0.125e-12)
     figures = post.ratio(tmp_path)
     assert figures["range_ratio"] == pytest.approx(8.08, rel=1e-4)
     assert figures["ratio_step_pct"] == pytest.approx(1.0, rel=1e-3)
@@ -77,6 +114,7 @@ def test_inl_and_lowest_output(tmp_path):
     share = np.clip((t - 10e-6) / 100e-6, 0, 1)
     out = 1.5 - share + 0.006 * share * (1 - share)
     write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out})
+    times(tmp_path / "inl_times.txt", t_in=10e-6, t_in_end=110e-6)
     figures = post.inl(tmp_path)
     assert figures["inl_pct"] == pytest.approx(0.1, rel=0.05)
     assert figures["out_min_v"] == pytest.approx(1.5 - 0.99, abs=0.002)
@@ -110,19 +148,11 @@ def test_proof_refuses_a_missing_hold(tmp_path):
         post.proof(tmp_path)
 
 
-def test_wake_settling(tmp_path):
-    t = np.linspace(0, 10e-6, 100001)
-    en = np.where(t >= 3e-6, 1.2, 0.0)
-    vout = np.where(t >= 3e-6, 2.28 - 1.0 * np.exp(-(t - 3e-6) / 0.2e-6), 1.28)
-    write(tmp_path / "wake.txt", {"time": t, "v(vout)": vout, "v(en)": en})
-    figures = post.wake(tmp_path)
-    assert figures["t_wake_us"] == pytest.approx(0.2 * math.log(1000), rel=1e-3)
-
-
 def test_supply_means(tmp_path):
     t = np.linspace(0, 40e-6, 4001)
     current = np.where(t < 20e-6, 0.3e-6, 290e-6)
     write(tmp_path / "supply.txt", {"time": t, "i_supply": current})
+    times(tmp_path / "supply_times.txt", t_wake=20e-6, t_open=25e-6, t_end=40e-6)
     figures = post.supply(tmp_path)
     assert figures["i_pd_ua"] == pytest.approx(0.3)
     assert figures["i_active_ua"] == pytest.approx(290)
@@ -162,6 +192,25 @@ def test_scalars_refuse_garbled(tmp_path):
         post.read_scalars(tmp_path / "absent.txt")
 
 
+def test_scalars_take_plot_names(tmp_path):
+    (tmp_path / "levels.txt").write_text("tran4.out_hi = 2.33\nconst.t_first = 1.005e-06\n")
+    assert post.read_scalars(tmp_path / "levels.txt") == {"out_hi": 2.33, "t_first": 1.005e-6}
+    (tmp_path / "twice.txt").write_text("tran4.out_hi = 2.33\nop1.out_hi = 2.31\n")
+    with pytest.raises(MeasureError):
+        post.read_scalars(tmp_path / "twice.txt")
+
+
+def test_regate_residual(tmp_path):
+    t = np.linspace(0, 20e-6, 20001)
+    out = np.where((t >= 9e-6) & (t < 17.6e-6), 1.5 - 0.9 * np.clip((t - 9e-6) / 8e-6, 0, 1), 1.5)
+    vout = out + 0.78 + np.where(t >= 19.2e-6, 0.4e-3, 0.0)
+    write(tmp_path / "regate.txt", {"time": t, "v(vout)": vout, "v(xdut.out)": out})
+    times(tmp_path / "regate_times.txt", t_in=9e-6, t_s3=17.5e-6, t_again=19.2e-6)
+    figures = post.regate(tmp_path)
+    assert figures["residual_mv"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["out_low_v"] == pytest.approx(0.6, abs=1e-3)
+
+
 def test_main_fails_on_missing_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["pedestal"]) == 1
@@ -193,7 +242,7 @@ def test_follower_figures(tmp_path):
     second = t >= 2.0055e-6
     sampled[second] = low + np.exp(-(t[second] - 2.0055e-6) / 8e-9)
     write(tmp_path / "follower_settle.txt", {"time": t, "v(cs)": sampled})
-    (tmp_path / "follower_levels.txt").write_text(f"out_hi = {high}\nout_lo = {low}\n")
+    times(tmp_path / "follower_levels.txt", out_hi=high, out_lo=low, t_first=1.005e-6, t_second=2.005e-6, t_strobe=100e-9)
     figures = post.follower(tmp_path)
     assert figures["gain"] == pytest.approx(0.998, rel=1e-6)
     assert figures["inl_pct"] == pytest.approx(0.01, rel=0.02)
@@ -207,13 +256,13 @@ def test_follower_refuses_unsettled(tmp_path):
     write(tmp_path / "follower_line.txt", {"v-sweep": np.linspace(0.5, 1.5, 11), "v(out)": np.linspace(0.5, 1.5, 11)})
     t = np.linspace(0, 2.2e-6, 2201)
     write(tmp_path / "follower_settle.txt", {"time": t, "v(cs)": np.full_like(t, 1.0)})
-    (tmp_path / "follower_levels.txt").write_text("out_hi = 2.33\nout_lo = 1.18\n")
+    times(tmp_path / "follower_levels.txt", out_hi=2.33, out_lo=1.18, t_first=1.005e-6, t_second=2.005e-6, t_strobe=100e-9)
     with pytest.raises(MeasureError):
         post.follower(tmp_path)
 
 
 def test_startup_figures(tmp_path):
-    (tmp_path / "startup_op.txt").write_text("iota_op = 1.0e-05\nifol_op = 1.0e-05\nibias_op = 2.0e-05\n")
+    times(tmp_path / "startup_op.txt", iota_op=1e-5, ifol_op=1e-5, ibias_op=2e-5, tramp=100e-6, twake=150e-6, tend=170e-6)
     t = np.linspace(0, 170e-6, 17001)
     current = np.where(t < 100e-6, 0, 10e-6)
     current = np.where((t >= 130e-6) & (t < 150e-6), 0, current)

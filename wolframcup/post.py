@@ -1,4 +1,4 @@
-"""figures from the waveforms that the benches write; times follow the decks in benches/"""
+"""figures from the waveforms that the benches write, read in the windows that each deck prints beside them"""
 
 import os
 import re
@@ -14,17 +14,29 @@ LOW_RANGE_NOMINAL = 1e-12
 HIGH_RANGE_NOMINAL = 8e-12
 
 
+class Scalars(dict):
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.path}: no value of {name}")
+
+
 def read_scalars(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    values = {}
+    values = Scalars(path)
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        # ngspice names each vector by its plot (tran1.out_hi) when they come from several
+        match = re.fullmatch(r"\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+        if match[1] in values:
+            raise MeasureError(f"{path}:{number}: {match[1]} given twice")
         try:
             values[match[1]] = float(match[2])
         except ValueError:
@@ -36,10 +48,13 @@ def read_scalars(path):
 
 def pedestal(folder):
     table = read_table(folder / "pedestal.txt")
+    times = read_scalars(folder / "pedestal_times.txt")
     t, v = column(table, "time"), column(table, "v(vout)")
-    before = measure.mean(t, v, 7.5e-6, 7.95e-6)
-    after = measure.mean(t, v, 9.5e-6, 10.9e-6)
-    c_low = measure.capacitance(1e-9, measure.slope(t, v, 13e-6, 30e-6))
+    opening, calibration, calibration_end = times["t_open"], times["t_cal"], times["t_cal_end"]
+    before = measure.mean(t, v, opening - 0.5e-6, opening - 0.05e-6)
+    after = measure.mean(t, v, opening + 1.5e-6, calibration - 0.1e-6)
+    output_slope = measure.slope(t, v, calibration + 2e-6, calibration_end - 1e-6)
+    c_low = measure.capacitance(times["i_cal"], output_slope)
     return {
         "q_ped_fc": -c_low * (after - before) * 1e15,
         "c_low_pf": c_low * 1e12,
@@ -66,10 +81,11 @@ def leakage(folder):
 
 def inl(folder):
     table = read_table(folder / "inl.txt")
+    times = read_scalars(folder / "inl_times.txt")
     t = column(table, "time")
     vout = column(table, "v(vout)")
     out = column(table, "v(xdut.out)")
-    start, stop = 11e-6, 109e-6
+    start, stop = times["t_in"] + 1e-6, times["t_in_end"] - 1e-6
     _, out_window = measure.window(t, out, start, stop)
     return {
         "inl_pct": measure.inl_percent(t, vout, start, stop),
@@ -79,14 +95,17 @@ def inl(folder):
 
 def ratio(folder):
     table = read_table(folder / "ratio.txt")
+    times = read_scalars(folder / "ratio_times.txt")
     t, v = column(table, "time"), column(table, "v(vout)")
 
-    def swing(t0, t1):
-        return measure.mean(t, v, t0 - 0.2e-6, t0) - measure.mean(t, v, t1, t1 + 0.3e-6)
+    def swing(start):
+        stop = start + times["t_q"]
+        return measure.mean(t, v, start - 0.4e-6, start - 0.2e-6) - measure.mean(t, v, stop + 1.5e-6, stop + 1.8e-6)
 
-    high = 1e-12 / swing(8.8e-6, 20.5e-6)
-    low = 0.125e-12 / swing(25.8e-6, 37.5e-6)
-    low_raised = 0.125e-12 / swing(41.8e-6, 53.5e-6)
+    # the raised charge is read against the nominal low one, so that it shows as 1% more capacitance
+    high = times["q_high"] / swing(times["t_high"])
+    low = times["q_low"] / swing(times["t_low"])
+    low_raised = times["q_low"] / swing(times["t_raised"])
     return {
         "range_ratio": high / low,
         "ratio_step_pct": (low / low_raised - 1) * 100,
@@ -115,10 +134,11 @@ def noise(folder):
 
 def supply(folder):
     table = read_table(folder / "supply.txt")
+    times = read_scalars(folder / "supply_times.txt")
     t, i = column(table, "time"), column(table, "i_supply")
     return {
-        "i_pd_ua": measure.mean(t, i, 10e-6, 19.9e-6) * 1e6,
-        "i_active_ua": measure.mean(t, i, 30e-6, 40e-6) * 1e6,
+        "i_pd_ua": measure.mean(t, i, times["t_wake"] / 2, times["t_wake"] - 0.1e-6) * 1e6,
+        "i_active_ua": measure.mean(t, i, times["t_open"] + 5e-6, times["t_end"]) * 1e6,
     }
 
 
@@ -179,25 +199,87 @@ def proof(folder):
     }
 
 
-def wake(folder):
-    table = read_table(folder / "wake.txt")
-    t, vout, en = column(table, "time"), column(table, "v(vout)"), column(table, "v(en)")
-    rises = measure.edges(t, en, en.max() / 2)
+def wake_in_range(t, vout, en, rst, hi, start, stop, span, high):
+    """one wake from en rising after start: settling, reset opening and the level it is held to
+
+    The level is the mean of vout over the span before stop, a long reset with en high.
+    """
+    threshold = en.max() / 2
+    if not threshold > 0:
+        raise MeasureError("en never rises")
+    rises = [edge for edge in measure.edges(t, en, threshold) if start <= edge < stop]
     if len(rises) != 1:
-        raise MeasureError(f"{len(rises)} rising edges of en, the wake has one")
-    settled = measure.mean(t, vout, t[-1] - 0.5e-6, t[-1])
+        raise MeasureError(f"{len(rises)} rising edges of en from {start} to {stop}, a wake has one")
+    rise = rises[0]
+
+    level_start = stop - span
+    opens = [edge for edge in measure.edges(t, rst, threshold, rising=False) if rise <= edge < level_start]
+    if not opens:
+        raise MeasureError(f"the reset does not open between en rising at {rise} and {level_start}")
+    opening = opens[0]
+    if (measure.value_at(t, hi, opening) > threshold) != high:
+        raise MeasureError(f"the reset opens at {opening} in the other range")
+
+    # the level is taken only from a closed reset with the channel awake
+    _, rst_held = measure.window(t, rst, level_start, stop)
+    _, en_held = measure.window(t, en, level_start, stop)
+    if rst_held.min() < threshold or en_held.min() < threshold:
+        raise MeasureError(f"the reset is not closed with en high from {level_start} to {stop}")
+    level = measure.mean(t, vout, level_start, stop)
+
+    # vout moves with the pedestal once the reset opens, so the wake ends there
+    settled = measure.settled_until(t, vout, rise, opening, level, 1e-3)
     return {
-        "t_wake_us": measure.settling_time(t, vout, rises[0], 1e-3, final=settled) * 1e6,
-        "vout_reset_v": settled,
+        "wake": settled,
+        "open": opening - rise,
+        "error": measure.value_at(t, vout, opening) - level,
+        "level": level,
     }
+
+
+def wake(folder):
+    """en to vout within 1 mV of its reset level and en to the reset's opening, low range then high
+
+    A wake that has not settled when the reset opens gives no wake time, so its row fails.
+    """
+    times = read_scalars(folder / "wake_times.txt")
+    table = read_table(folder / "wake.txt")
+    t = column(table, "time")
+    vout, en, rst, hi = (column(table, name) for name in ("v(vout)", "v(en)", "v(rst)", "v(hi)"))
+    try:
+        spans = {
+            "low": (times["t_en_low"], times["t_off_low"], False),
+            "high": (times["t_en_high"], times["t_stop"], True),
+        }
+        span = times["t_level"]
+    except KeyError as missing:
+        raise MeasureError(f"{folder / 'wake_times.txt'}: no {missing}") from None
+
+    ranges = {
+        name: wake_in_range(t, vout, en, rst, hi, start, stop, span, high)
+        for name, (start, stop, high) in spans.items()
+    }
+    figures = {}
+    if all(one["wake"] is not None for one in ranges.values()):
+        figures["t_wake_us"] = measure.worst_high(one["wake"] for one in ranges.values()) * 1e6
+    figures["t_open_us"] = measure.worst_high(one["open"] for one in ranges.values()) * 1e6
+    figures["open_error_mv"] = measure.worst_magnitude(one["error"] for one in ranges.values()) * 1e3
+    for name, one in ranges.items():
+        if one["wake"] is not None:
+            figures[f"t_wake_{name}_us"] = one["wake"] * 1e6
+        figures[f"t_open_{name}_us"] = one["open"] * 1e6
+        figures[f"open_error_{name}_mv"] = one["error"] * 1e3
+        figures[f"vout_level_{name}_v"] = one["level"]
+    return figures
 
 
 def regate(folder):
     table = read_table(folder / "regate.txt")
+    times = read_scalars(folder / "regate_times.txt")
     t, vout, out = column(table, "time"), column(table, "v(vout)"), column(table, "v(xdut.out)")
-    start = measure.mean(t, vout, 8.5e-6, 8.9e-6)
-    again = measure.mean(t, vout, 19.6e-6, 19.9e-6)
-    _, out_window = measure.window(t, out, 9e-6, 17.4e-6)
+    start = measure.mean(t, vout, times["t_in"] - 0.5e-6, times["t_in"] - 0.1e-6)
+    again = measure.mean(t, vout, times["t_again"] + 0.4e-6, times["t_again"] + 0.7e-6)
+    _, out_window = measure.window(t, out, times["t_in"], times["t_s3"] - 0.1e-6)
     return {"residual_mv": (again - start) * 1e3, "out_low_v": float(out_window.min())}
 
 
@@ -243,7 +325,8 @@ def follower(folder):
     # each strobe starts 0.5 ns into the switch edge and ends as the switch opens
     t, sampled = column(settle_table, "time"), column(settle_table, "v(cs)")
     times, residuals = [], []
-    for start, stop, final in ((1.0055e-6, 1.105e-6, levels["out_hi"]), (2.0055e-6, 2.105e-6, levels["out_lo"])):
+    for strobe, final in ((levels["t_first"], levels["out_hi"]), (levels["t_second"], levels["out_lo"])):
+        start, stop = strobe + 0.5e-9, strobe + levels["t_strobe"]
         residuals.append(abs(measure.value_at(t, sampled, stop) - final))
         until = t <= stop
         times.append(measure.settling_time(t[until], sampled[until], start, 0.1e-3, final=final))
@@ -256,16 +339,16 @@ def startup(folder):
     op = read_scalars(folder / "startup_op.txt")
     table = read_table(folder / "startup.txt")
     t, iota, total = column(table, "time"), column(table, "i_iota"), column(table, "i_all")
-    # supply ramp to 100 us, power-down from 130 us, wake at 150 us, end at 170 us
-    after_ramp = measure.value_at(t, iota, 125e-6)
-    after_wake = measure.value_at(t, iota, 169e-6)
+    after_ramp = measure.value_at(t, iota, op["tramp"] + 25e-6)
+    after_wake = measure.value_at(t, iota, op["tend"] - 1e-6)
+    wake = op["twake"]
     return {
         "i_iota_ua": op["iota_op"] * 1e6,
         "i_ifol_ua": op["ifol_op"] * 1e6,
         "i_bias_ua": op["ibias_op"] * 1e6,
         "i_ratio": [after_ramp / op["iota_op"], after_wake / op["iota_op"]],
-        "t_start_us": measure.settling_time(t, iota, 150e-6, 0.01 * after_wake, final=after_wake) * 1e6,
-        "i_pd_ua": measure.value_at(t, total, 148e-6) * 1e6,
+        "t_start_us": measure.settling_time(t, iota, wake, 0.01 * after_wake, final=after_wake) * 1e6,
+        "i_pd_ua": measure.value_at(t, total, wake - 2e-6) * 1e6,
     }
 
 
