@@ -103,3 +103,83 @@ Second review
      - minor
      - The ADC load is specified as 2 pF behind a switch of about 1 kOhm, sampled at the end of ``sample``. With a 100 ns strobe the first read of the proof was 5.6 fC high at tt, because the switch kicks ``out`` by 0.18 V and the integrator loop takes 200 to 300 ns to settle within 20 uV at slow. ``sample`` now lasts 3 clocks.
      - ``follower`` prints ``t_settle_ns`` for the follower alone (row ``adc_settling``). ``proof`` precharges the ADC capacitor 1 V below the reset level before the first read, at every corner.
+
+Review of release 0.1
+---------------------
+
+The first cut was read as netlists, decks and waveforms from a clean-clone CI run in which every row was met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - WAKE lasted 20 clocks, so with ``gate`` raised together with ``en`` the reset opened 2.35 us after ``en`` and ``sample`` fell at 2.85 us in an Icarus run, beyond the 2 us of the wake row, while the analog wake took 0.74 to 1.05 us.
+     - serious
+     - WAKE is sized from the slowest wake measured in either range, ``range_hi`` is taken at the SLEEP exit so that a range change falls inside WAKE, and the WAKE count alone holds the reset after SLEEP.
+     - ``wake`` runs a low-range and a high-range wake with ``gate`` raised together with ``en`` and prints ``t_wake_us``, ``t_open_us`` and ``open_error_mv`` (rows ``wake``, ``wake_open`` and ``wake_level``). ``tests/sequencer_tb.sv`` follows the new count and range timing.
+   * - W2
+     - At fast, 85 C the high range read 12.19 fC against 11.06 fC in the low range, about 1.1 pA from the drain junction of the TGb PMOS, whose well was at ``vdd``.
+     - serious
+     - The TGb PMOS sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` stays at or below ``vref``, so that junction stays reverse-biased.
+     - ``leakage`` has a high-range window beside the low-range one and prints ``leak_high_pa`` (row ``leakage_high``, within 2 pA at 85 C). Pedestal and ratio were rerun after the change.
+   * - W3
+     - The two gain-boost amplifiers of the OTA are feedback loops whose stability no bench showed. Broken open, they crossed at 37 MHz with 43 to 47 deg at tt.
+     - serious
+     - The OTA is split into ``ota_core`` and two ``gain_boost`` subcircuits, and each booster output carries a 0.25 pF cap_cmim to ``vss``.
+     - ``loop`` breaks each booster loop at its output by double injection in the low-range integrating state and prints ``pm_boost_deg`` (row ``boost_phase_margin``, at least 60 deg).
+   * - W4
+     - The fold level left the sinks 5 mV above saturation at slow, so mismatch could put a sink in triode and lower the 80 dB floor.
+     - minor
+     - None needed if the mismatch runs hold the floor and the INL row, otherwise the fold-level bias is mended.
+     - ``make mismatch`` runs ``ota_gain`` and ``inl`` with 30 samples at slow and fast (configuration ``mismatch/wolframcup.toml``). The figures are in the README.
+   * - W5
+     - ``benches/cosim_check.sp`` was used by nothing, the supply ramp and its comment were typed into seven decks, and the post functions repeated every deck's window times.
+     - minor
+     - The orphan deck is removed, the supply ramp is in ``benches/fixture.inc``, and each deck states its windows once as parameters that it prints beside its waveform for the post function.
+     - Every bench at every corner. ``tests/test_post.py`` reads a retimed pedestal in its own windows and refuses a missing time.
+
+Third review
+------------
+
+The revised plan and the first cut were read again, with cases worked by hand from the kit's files, short Icarus runs of the sequencer and two level-shifter transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With a 16-clock reset minimum counted from WAKE entry, ``en`` to the reset's opening is at least 1.83 us in the low range, and a high-range wake that restarts the count after WAKE takes 3.03 to 4.03 us. The wake deck ran in the low range only.
+     - serious
+     - ``range_hi`` is taken at the SLEEP exit and WAKE alone holds the reset after SLEEP.
+     - The wake deck in both ranges (W1).
+   * - Q2
+     - A core fault meant to move the model (TG1 and TGa wells at ``vdd``) moves the model and the transistors together, so the agreement row stays met. Once the core has its layout, a patch to ``circuits/core.spice`` alone moves no bench, only LVS.
+     - serious
+     - The model bench prints its leakage parameter under a row of its own at 2 pA. A fault in the core patches the layout script and the schematic together and rebuilds the GDS in its build.
+     - The model's fault, with the model. The layout fault ``c0_plates_swapped`` of ``signoff/core.toml`` rebuilds the GDS.
+   * - Q3
+     - With C0 in the centre of the array, three or four p1 plates face it at about 1.5 fF an edge, and a TopMetal2 exit over p1 adds 2.9 fF. In the low range ``p1`` follows ``out``, so up to 8.8 fF acts as sum-to-out feedback and the ratio at fast falls below 7.92.
+     - serious
+     - C0 is fenced from every p1 plate by ``vss`` metal, ``sum`` leaves on TopMetal1 between ``vss`` plates, and sum-to-out and sum-to-p1 are counted together against 3 fF.
+     - ``coupling`` in ``signoff/core.toml`` prints ``sum_out_ff``, ``sum_p1_ff`` and ``sum_coupling_ff`` from the extracted core (row ``sum_coupling``). The ratio row runs on the extracted core at every corner.
+   * - Q4
+     - The model added the pedestal to a double-sampled read, where it cancels, giving 0.59 to 1.65 mV of model error.
+     - serious
+     - The pedestal is the step of a single-ended output and is never added to a double-sampled read.
+     - The agreement row at every corner, with the model.
+   * - Q5
+     - Keeping the TGb well at ``vdd`` spends the high range's 0.5 pA leakage budget twice over with one device.
+     - minor
+     - TGb's PMOS well at ``vref``, its width following TGa's.
+     - ``leakage_high`` (W2).

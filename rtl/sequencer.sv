@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int WAKE_CLOCKS = 20,
+    // With 11 clocks the reset opens at most 1.5 us after en, 0.4 us after the slowest
+    // wake that the wake deck gave (1.09 us from en at the slow corner, low range).
+    parameter int WAKE_CLOCKS = 11,
     parameter int RESET_CLOCKS = 16,
     parameter int HOLD_CLOCKS = 4,
     parameter int SAMPLE_CLOCKS = 3
@@ -24,6 +26,7 @@ module sequencer #(
     localparam int TIMER_TOP = LONGEST > SAMPLE_CLOCKS + 1 ? LONGEST : SAMPLE_CLOCKS + 1;
     localparam int TIMER_BITS = $clog2(TIMER_TOP > 3 ? TIMER_TOP : 3);
     localparam int SETTLE_BITS = $clog2(RESET_CLOCKS > 2 ? RESET_CLOCKS : 2);
+    localparam int TAKE_RANGE = WAKE_CLOCKS - 2;
 
     typedef enum logic [2:0] {SLEEP, WAKE, RESET, INTEGRATE, HOLD} state_t;
 
@@ -94,22 +97,35 @@ module sequencer #(
                 settle <= settle - 1'b1;
 
             case (state)
+                // the capacitors are clamped in SLEEP, so the WAKE count alone holds the reset
                 SLEEP:
                     if (en_sync) begin
                         state <= WAKE;
                         pd <= 1'b0;
                         timer <= TIMER_BITS'(WAKE_CLOCKS - 1);
-                        settle <= SETTLE_BITS'(RESET_CLOCKS - 1);
+                        settle <= '0;
                     end
 
+                // range taken once, early in WAKE
+                // The range synchroniser stands still in SLEEP, so its output is first
+                // fresh two clocks after the SLEEP exit, where it shows range_hi as it
+                // was at that exit. A later change waits for RESET and its full count.
                 WAKE:
+                    // RESET returns the range to low before SLEEP. The full reset count is
+                    // loaded too, so that en coming back at once cannot cut the wake short.
                     if (!en_sync) begin
-                        state <= SLEEP;
-                        pd <= 1'b1;
-                    end else if (timer == 0)
                         state <= RESET;
-                    else
-                        timer <= timer - 1'b1;
+                        settle <= SETTLE_BITS'(RESET_CLOCKS - 1);
+                    end else begin
+                        if (timer == TAKE_RANGE && want_hi)
+                            s2 <= 1'b0;
+                        if (timer == TAKE_RANGE - 1 && !s2)
+                            hi <= 1'b1;
+                        if (timer == 0)
+                            state <= RESET;
+                        else
+                            timer <= timer - 1'b1;
+                    end
 
                 // range change restarts the reset time
                 RESET:

@@ -3,7 +3,8 @@
 module sequencer_tb;
 
     localparam realtime PERIOD = 100.0;
-    localparam int WAKE_CLOCKS = 20;
+    localparam realtime WAKE_LIMIT = 2000.0;
+    localparam int WAKE_CLOCKS = 11;
     localparam int RESET_CLOCKS = 16;
     localparam int HOLD_CLOCKS = 4;
     localparam int SAMPLE_CLOCKS = 3;
@@ -16,12 +17,8 @@ module sequencer_tb;
     logic rst, s3, hi, s2, pd, sample, hold;
     wire [6:0] outputs = {rst, s3, hi, s2, pd, sample, hold};
 
-    sequencer #(
-        .WAKE_CLOCKS(WAKE_CLOCKS),
-        .RESET_CLOCKS(RESET_CLOCKS),
-        .HOLD_CLOCKS(HOLD_CLOCKS),
-        .SAMPLE_CLOCKS(SAMPLE_CLOCKS)
-    ) dut (.*);
+    // the counts are the ones the channel gets, so the timing checks hold for the design
+    sequencer dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -44,10 +41,12 @@ module sequencer_tb;
     endtask
 
     // edge times
+    realtime t_en_rise;
     realtime t_rst_rise, t_rst_fall, t_s3_rise, t_s3_fall, t_hi_rise, t_hi_fall, t_s2_rise, t_s2_fall;
     realtime t_pd_rise, t_pd_fall, t_sample_rise, t_sample_fall, t_hold_rise, t_hold_fall;
     int rst_falls = 0, gated_edges = 0;
 
+    always @(posedge en) t_en_rise = $realtime;
     always @(posedge rst) t_rst_rise = $realtime;
     always @(negedge rst) begin t_rst_fall = $realtime; rst_falls++; end
     always @(posedge s3) t_s3_rise = $realtime;
@@ -188,6 +187,7 @@ module sequencer_tb;
         bit seen;
         int falls;
         realtime t_change, t_gate, delay;
+        realtime worst_open, worst_sample;
 
         // reset
         rst_n = 1'b1;
@@ -196,6 +196,10 @@ module sequencer_tb;
         range_hi = 1'b0;
         #10 rst_n = 1'b0;
         #1;
+        check("counts of the design", dut.WAKE_CLOCKS == WAKE_CLOCKS && dut.RESET_CLOCKS == RESET_CLOCKS
+              && dut.HOLD_CLOCKS == HOLD_CLOCKS && dut.SAMPLE_CLOCKS == SAMPLE_CLOCKS,
+              $sformatf("wake %0d reset %0d hold %0d sample %0d", dut.WAKE_CLOCKS, dut.RESET_CLOCKS,
+                        dut.HOLD_CLOCKS, dut.SAMPLE_CLOCKS));
         check("outputs known after rst_n", !$isunknown(outputs), $sformatf("outputs %b", outputs));
         check("reset outputs", outputs === SLEEP_OUTPUTS, $sformatf("outputs %b", outputs));
         monitoring = 1'b1;
@@ -205,19 +209,37 @@ module sequencer_tb;
         check_sleep();
         end_case();
 
-        // gate already high when en rises
+        // gate already high when en rises, en at each phase of the clock
         start_case("gate with en");
-        into_clock(20.0);
-        gate = 1'b1;
-        repeat (3) @(posedge clk);
-        into_clock(40.0);
-        en = 1'b1;
-        expect_output("pd falls", P_PD, 1'b0, 4);
-        expect_output("window starts", P_RST, 1'b0, WAKE_CLOCKS + 6);
-        check("reset closed through WAKE", t_rst_fall - t_pd_fall >= WAKE_CLOCKS * PERIOD,
-              $sformatf("%0d clocks", clocks(t_rst_fall - t_pd_fall)));
-        check_entry();
-        end_window();
+        worst_open = 0.0;
+        worst_sample = 0.0;
+        foreach (delay_offsets[i]) begin
+            if (i > 0) begin
+                into_clock(30.0);
+                en = 1'b0;
+                expect_output("pd rises", P_PD, 1'b1, 6);
+            end
+            into_clock(20.0);
+            gate = 1'b1;
+            repeat (3) @(posedge clk);
+            into_clock(delay_offsets[i]);
+            en = 1'b1;
+            expect_output("pd falls", P_PD, 1'b0, 4);
+            expect_output("window starts", P_RST, 1'b0, WAKE_CLOCKS + 6);
+            check("reset closed for WAKE_CLOCKS + 1", t_rst_fall - t_pd_fall == (WAKE_CLOCKS + 1) * PERIOD,
+                  $sformatf("%0d clocks", clocks(t_rst_fall - t_pd_fall)));
+            delay = t_rst_fall - t_en_rise;
+            check($sformatf("en to the reset opening, en at +%0.0f ns", delay_offsets[i]),
+                  delay <= WAKE_LIMIT, $sformatf("%0.1f ns", delay));
+            if (delay > worst_open)
+                worst_open = delay;
+            check_entry();
+            if (t_sample_fall - t_en_rise > worst_sample)
+                worst_sample = t_sample_fall - t_en_rise;
+            end_window();
+        end
+        $display("gate with en: reset opens %0.1f ns and sample falls %0.1f ns after en, at worst",
+                 worst_open, worst_sample);
         end_case();
 
         // gate rising in the last WAKE clock
@@ -395,15 +417,122 @@ module sequencer_tb;
         check_sleep();
         end_case();
 
-        // en falling in RESET, high range
-        start_case("en falling in RESET");
-        falls = rst_falls;
+        // range_hi set in SLEEP and gate with en: the range moves inside WAKE
+        start_case("range set in SLEEP");
+        into_clock(25.0);
         range_hi = 1'b1;
+        gate = 1'b1;
+        repeat (3) @(posedge clk);
+        into_clock(1.0);
+        en = 1'b1;
+        expect_output("pd falls", P_PD, 1'b0, 4);
+        expect_output("s2 opens", P_S2, 1'b0, 4);
+        expect_output("hi closes", P_HI, 1'b1, 2);
+        check("s2 opens two clocks after pd falls", t_s2_fall - t_pd_fall == 2 * PERIOD,
+              $sformatf("pd fell at %0.1f ns, s2 fell at %0.1f ns", t_pd_fall, t_s2_fall));
+        check("s2 opens a clock before hi closes", t_hi_rise - t_s2_fall == PERIOD,
+              $sformatf("s2 fell at %0.1f ns, hi rose at %0.1f ns", t_s2_fall, t_hi_rise));
+        expect_output("window starts", P_RST, 1'b0, WAKE_CLOCKS + 2);
+        check("reset closed for WAKE_CLOCKS + 1", t_rst_fall - t_pd_fall == (WAKE_CLOCKS + 1) * PERIOD,
+              $sformatf("%0d clocks", clocks(t_rst_fall - t_pd_fall)));
+        check("range settles inside WAKE", t_rst_fall - t_hi_rise == (WAKE_CLOCKS - 2) * PERIOD,
+              $sformatf("hi rose at %0.1f ns, rst fell at %0.1f ns", t_hi_rise, t_rst_fall));
+        check("en to the reset opening, high range", t_rst_fall - t_en_rise <= WAKE_LIMIT,
+              $sformatf("%0.1f ns", t_rst_fall - t_en_rise));
+        check("window in the high range", hi && !s2, $sformatf("hi %b s2 %b", hi, s2));
+        check_entry();
+        end_window();
+        into_clock(30.0);
+        en = 1'b0;
+        expect_output("hi opens", P_HI, 1'b0, 5);
+        expect_output("s2 closes", P_S2, 1'b1, 2);
+        expect_output("pd rises", P_PD, 1'b1, 3);
+        check("pd rises after s2 closes", t_pd_rise > t_s2_rise,
+              $sformatf("s2 rose at %0.1f ns, pd rose at %0.1f ns", t_s2_rise, t_pd_rise));
+        check_sleep();
+        end_case();
+
+        // range_hi rising after the SLEEP exit waits for RESET and its full count
+        start_case("range moving in WAKE");
+        range_hi = 1'b0;
+        into_clock(25.0);
+        gate = 1'b1;
+        into_clock(60.0);
+        en = 1'b1;
+        expect_output("pd falls", P_PD, 1'b0, 4);
+        repeat (4) @(posedge clk);
+        #30 range_hi = 1'b1;
+        seen = 1'b1;
+        repeat (WAKE_CLOCKS - 4) begin
+            @(negedge clk);
+            seen &= !hi && s2 && rst;
+        end
+        check("range held to the end of WAKE", seen, at_time());
+        expect_output("s2 opens", P_S2, 1'b0, 4);
+        expect_output("hi closes", P_HI, 1'b1, 2);
+        t_change = t_hi_rise;
+        expect_output("window starts", P_RST, 1'b0, RESET_CLOCKS + 4);
+        check("reset opens RESET_CLOCKS after the range change",
+              t_rst_fall - t_change >= RESET_CLOCKS * PERIOD,
+              $sformatf("%0d clocks", clocks(t_rst_fall - t_change)));
+        check("window in the high range", hi && !s2, $sformatf("hi %b s2 %b", hi, s2));
+        check_entry();
+        end_window();
+        into_clock(30.0);
+        en = 1'b0;
+        expect_output("pd rises", P_PD, 1'b1, 8);
+        check_sleep();
+        end_case();
+
+        // en low for one clock in WAKE, gate high
+        start_case("en dropping in WAKE");
+        into_clock(25.0);
+        gate = 1'b1;
         into_clock(45.0);
         en = 1'b1;
         expect_output("pd falls", P_PD, 1'b0, 4);
-        expect_output("hi closes", P_HI, 1'b1, WAKE_CLOCKS + 6);
         repeat (3) @(posedge clk);
+        into_clock(10.0);
+        en = 1'b0;
+        #(PERIOD) en = 1'b1;
+        expect_output("window starts", P_RST, 1'b0, WAKE_CLOCKS + RESET_CLOCKS + 8);
+        check("reset closed for WAKE_CLOCKS + 1 after pd falls", t_rst_fall - t_pd_fall >= (WAKE_CLOCKS + 1) * PERIOD,
+              $sformatf("%0d clocks", clocks(t_rst_fall - t_pd_fall)));
+        check_entry();
+        end_window();
+        into_clock(30.0);
+        en = 1'b0;
+        expect_output("pd rises", P_PD, 1'b1, 6);
+        check_sleep();
+        end_case();
+
+        // en falling in WAKE after the range moved
+        start_case("en falling in WAKE, high range");
+        falls = rst_falls;
+        into_clock(45.0);
+        en = 1'b1;
+        expect_output("pd falls", P_PD, 1'b0, 4);
+        expect_output("hi closes", P_HI, 1'b1, 5);
+        into_clock(45.0);
+        en = 1'b0;
+        expect_output("hi opens", P_HI, 1'b0, 5);
+        expect_output("pd rises", P_PD, 1'b1, 4);
+        check("pd rises after the range is low", t_pd_rise > t_hi_fall,
+              $sformatf("hi fell at %0.1f ns, pd rose at %0.1f ns", t_hi_fall, t_pd_rise));
+        check("reset stays closed", rst_falls == falls, "rst fell");
+        check_sleep();
+        end_case();
+
+        // en falling in RESET, high range
+        start_case("en falling in RESET");
+        falls = rst_falls;
+        into_clock(45.0);
+        en = 1'b1;
+        expect_output("pd falls", P_PD, 1'b0, 4);
+        expect_output("hi closes", P_HI, 1'b1, 5);
+        repeat (WAKE_CLOCKS) @(posedge clk);
+        #30;
+        check("bench reaches RESET", dut.state === 3'd2, $sformatf("state %0d", dut.state));
         into_clock(45.0);
         en = 1'b0;
         expect_output("hi opens", P_HI, 1'b0, 5);

@@ -212,3 +212,21 @@ def worst_magnitude(values):
     if not values:
         raise MeasureError("nothing to choose from")
     return max(values, key=abs)
+
+
+def settled_until(t, y, start, stop, level, tolerance):
+    """time from start after which y stays within tolerance of level up to stop
+
+    None when y is outside the band at stop, since it has not settled by then.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start} to {stop} is not a span inside the record {t[0]} to {t[-1]}")
+    end = value_at(t, y, stop)
+    if abs(end - level) > tolerance:
+        return None
+    before = t < stop
+    return settling_time(np.append(t[before], stop), np.append(y[before], end), start, tolerance, final=level)
