@@ -1,12 +1,18 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test proof crossings clean
+.PHONY: all layout test proof crossings mismatch clean
 
-all: build/sequencer.vvp
+all: build/sequencer.vvp build/layout/core.gds
 
 build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@ -r layout/core.py
 
 # the main job: the proof at tt, printing both reads
 proof: all
@@ -23,7 +29,20 @@ crossings: $(CROSSING_LOGS)
 build/crossings/%.log: all
 	mkdir -p build/crossings
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	signoff sim crossings/wolframcup.toml $$bench --corner $$corner --samples 0 --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	signoff sim crossings/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+# 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
+MISMATCH_BENCHES := ota_gain inl pedestal ratio
+MISMATCH_LOGS := $(foreach bench,$(MISMATCH_BENCHES),$(foreach corner,slow fast,build/mismatch/$(bench).$(corner).log))
+
+mismatch: $(MISMATCH_LOGS)
+	tail -q -n +1 $^ | grep -v '^Not a sign-off'
+
+build/mismatch/%.log: all
+	mkdir -p build/mismatch
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	signoff sim mismatch/wolframcup.toml $$bench --corner $$corner -j 1 --out build/mismatch/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
 test: all

@@ -32,13 +32,4 @@ xc5 p1 out cap_cmim w=25.82u l=25.82u
 xc6 p1 out cap_cmim w=25.82u l=25.82u
 xc7 p1 out cap_cmim w=25.82u l=25.82u
 
-* estimated wire loads
-* bottom plates, about 15 fF a unit on metal5
-xw_out out vss cparasitic c=120f
-xw_sum sum vss cparasitic c=10f
-* sum to out coupling along the array edge
-xw_sumout sum out cparasitic c=1f
-xw_p1 p1 vss cparasitic c=10f
-xw_m1 m1 vss cparasitic c=2f
-xw_m2 m2 vss cparasitic c=2f
 .ends core

@@ -131,7 +131,7 @@ The first cut was read as netlists, decks and waveforms from a clean-clone CI ru
    * - W3
      - The two gain-boost amplifiers of the OTA are feedback loops whose stability no bench showed. Broken open, they crossed at 37 MHz with 43 to 47 deg at tt.
      - serious
-     - The OTA is split into ``ota_core`` and two ``gain_boost`` subcircuits, and each booster output carries a 0.25 pF cap_cmim to ``vss``.
+     - The OTA is split into ``ota_core`` and two ``gain_boost`` subcircuits, and each booster output carries about 0.25 pF of PMOS gate capacitance to ``vdd``.
      - ``loop`` breaks each booster loop at its output by double injection in the low-range integrating state and prints ``pm_boost_deg`` (row ``boost_phase_margin``, at least 60 deg).
    * - W4
      - The fold level left the sinks 5 mV above saturation at slow, so mismatch could put a sink in triode and lower the 80 dB floor.

@@ -71,7 +71,7 @@ With ``abstol`` at 1 fA the proof ran for over an hour at every corner and was s
 Gain-boost loop margin
 ----------------------
 
-Each gain-boost amplifier and its cascode form a local loop, which no bench had broken open. Broken at the booster output by double injection in the low-range integrating state, the loops crossed at 37 MHz with 47 deg (output side) and 43 deg (mirror side) at tt (``signoff sim signoff/wolframcup.toml loop --corner tt``), because the fold node with the input pair's drains puts a pole close to that crossing. A 0.25 pF cap_cmim from each booster output to ``vss`` moves the crossing to 10 to 13 MHz. The boost loops now read 76 to 78 deg at tt, slow and fast, and the integrator loop lost 2 deg (75 deg worst, at fast).
+Each gain-boost amplifier and its cascode form a local loop, which no bench had broken open. Broken at the booster output by double injection in the low-range integrating state, the loops crossed at 37 MHz with 47 deg (output side) and 43 deg (mirror side) at tt (``signoff sim signoff/wolframcup.toml loop --corner tt``), because the fold node with the input pair's drains puts a pole close to that crossing. A 0.25 pF cap_cmim from each booster output to ``vss`` moved the crossing to 10 to 13 MHz and gave 75 to 78 deg, but its 55 mOhm series resistor stalled the gain bench's dc sweeps at reltol 1e-7 (gmin and source stepping failed at each point, 5.5 minutes at tt, and no gain figure). The compensation is now the gate of a 10 um by 8 um HV PMOS with source, drain and well at ``vdd``, which stays in strong inversion at every corner. The boost loops cross at 8.4 to 9.1 MHz with 79 to 81 deg at tt, slow and fast, and the integrator loop reads 75 deg worst (low range, fast).
 
 High-range leakage through TGb
 ------------------------------
