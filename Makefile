@@ -1,18 +1,22 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout test proof crossings mismatch clean
+.PHONY: all layout test proof crossings mismatch compare clean
 
 all: build/sequencer.vvp build/layout/core.gds
 
 build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -s sequencer_cosim -o $@ $^
+	iverilog -g2012 -s sequencer_cosim -o $@.$$$$ $^ && mv $@.$$$$ $@
 
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@ -r layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@.$$$$.gds -r layout/core.py && mv $@.$$$$.gds $@
+
+# committed plot of the drawn core
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd output=$@ -r layout/plot.py
 
 # the main job: the proof at tt, printing both reads
 proof: all
@@ -25,6 +29,7 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
+	python3 crossings/table.py build/crossings doc/crossings.rst
 
 build/crossings/%.log: all
 	mkdir -p build/crossings
@@ -45,8 +50,22 @@ build/mismatch/%.log: all
 	signoff sim mismatch/wolframcup.toml $$bench --corner $$corner -j 1 --out build/mismatch/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
+# the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
+COMPARE_BENCHES := proof pedestal leakage ratio noise loop
+COMPARE_LOGS := $(foreach bench,$(COMPARE_BENCHES),$(foreach corner,tt fast,$(foreach view,schematic extracted,build/compare/$(bench).$(corner).$(view).log)))
+
+compare: $(COMPARE_LOGS)
+	tail -q -n +1 $^ | grep -v '^Not a sign-off'
+
+build/compare/%.log: all
+	mkdir -p build/compare
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); view=$(word 3,$(subst ., ,$*)); \
+	signoff sim signoff/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 $$([ $$view = schematic ] && echo --schematic) --out build/compare/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
 test: all
 	python3 -m pytest -q tests
+	python3 -m wolframcup.kit_rules build/layout/core.gds core --check
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -22,7 +22,7 @@ vadcon adc_on 0 {vdd}
 vadconb adc_onb 0 0
 idet vref iin pwl(0 0 {t_in} 0 {t_in+tr} 10n {t_in_end} 10n {t_in_end+tr} 0)
 
-.save v(vout) v(xdut.out)
+.save v(vout) v(xdut.out) v(xdut.xcore.p1) v(vref)
 * picoampere currents at the summing node need abstol far below its 1 pA default
 .options reltol=1e-5 abstol=1e-15
 .tran 10n {t_in_end+5u} 0 50n
@@ -30,7 +30,7 @@ idet vref iin pwl(0 0 {t_in} 0 {t_in+tr} 10n {t_in_end} 10n {t_in_end+tr} 0)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata inl.txt v(vout) v(xdut.out)
+wrdata inl.txt v(vout) v(xdut.out) v(xdut.xcore.p1) v(vref)
 print t_in t_in_end > inl_times.txt
 .endc
 .end

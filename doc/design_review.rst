@@ -44,7 +44,7 @@ First review
      - Every deck running the 10 MHz clock through millisecond transients pushes CI near its time limit.
      - serious
      - Only ``proof`` and ``wake`` run the sequencer and its clock, and the clock has 10 ns edges, which take a third fewer solver steps than sharp ones. The other decks, ``short`` and ``regate`` included, drive the control ports from bench sources on the sequencer's clock edges.
-     - The slow ``proof`` run took 14.6 minutes beside the tt and fast runs and 26 minutes with all 8 cores busy, and its bench carries ``minutes = 45``. The wall time of a whole CI run is in the README.
+     - On the extracted core the slow ``proof`` run took 20.5 minutes with all 8 cores busy, and its bench carries ``minutes = 45``. The wall time of a whole CI run is in the README.
    * - R7
      - In SLEEP a running clock costs about 3 uA in the flops, and the summing node held only by 100 GOhm drifts to a rail at 85 C.
      - minor
@@ -127,7 +127,7 @@ The first cut was read as netlists, decks and waveforms from a clean-clone CI ru
      - At fast, 85 C the high range read 12.19 fC against 11.06 fC in the low range, about 1.1 pA from the drain junction of the TGb PMOS, whose well was at ``vdd``.
      - serious
      - The TGb PMOS sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` stays at or below ``vref``, so that junction stays reverse-biased.
-     - ``leakage`` has a high-range window beside the low-range one and prints ``leak_high_pa`` (row ``leakage_high``, within 2 pA at 85 C). Pedestal and ratio were rerun after the change.
+     - ``leakage`` has a high-range window beside the low-range one and prints ``leak_high_pa`` (row ``leakage_high``, within 2 pA at 85 C). Pedestal and ratio were rerun after the change. ``inl`` prints ``p1_rise_mv``, the highest ``p1`` above ``vref`` during a low-range ramp of 1 V: -6.4 mV at tt, and -8.0 to -4.8 mV over 30 mismatch samples at slow and at fast (``make mismatch``).
    * - W3
      - The two gain-boost amplifiers of the OTA are feedback loops whose stability no bench showed. Broken open, they crossed at 37 MHz with 43 to 47 deg at tt.
      - serious
@@ -136,8 +136,8 @@ The first cut was read as netlists, decks and waveforms from a clean-clone CI ru
    * - W4
      - The fold level left the sinks 5 mV above saturation at slow, so mismatch could put a sink in triode and lower the 80 dB floor.
      - minor
-     - None needed if the mismatch runs hold the floor and the INL row, otherwise the fold-level bias is mended.
-     - ``make mismatch`` runs ``ota_gain`` and ``inl`` with 30 samples at slow and fast (configuration ``mismatch/wolframcup.toml``). The figures are in the README.
+     - None was needed. Over 30 samples the gain floor was 102.0 to 106.6 dB at slow and 86.2 to 88.3 dB at fast, and the INL at most 0.00082 % at slow and 0.0047 % at fast.
+     - ``make mismatch`` runs ``ota_gain`` and ``inl`` with 30 samples at slow and fast (configuration ``mismatch/wolframcup.toml``, rows ``ota_gain_floor_mismatch`` and ``inl_mismatch``). The figures are in the README.
    * - W5
      - ``benches/cosim_check.sp`` was used by nothing, the supply ramp and its comment were typed into seven decks, and the post functions repeated every deck's window times.
      - minor
@@ -172,7 +172,7 @@ The revised plan and the first cut were read again, with cases worked by hand fr
      - With C0 in the centre of the array, three or four p1 plates face it at about 1.5 fF an edge, and a TopMetal2 exit over p1 adds 2.9 fF. In the low range ``p1`` follows ``out``, so up to 8.8 fF acts as sum-to-out feedback and the ratio at fast falls below 7.92.
      - serious
      - C0 is fenced from every p1 plate by ``vss`` metal, ``sum`` leaves on TopMetal1 between ``vss`` plates, and sum-to-out and sum-to-p1 are counted together against 3 fF.
-     - ``coupling`` in ``signoff/core.toml`` prints ``sum_out_ff``, ``sum_p1_ff`` and ``sum_coupling_ff`` from the extracted core (row ``sum_coupling``). The ratio row runs on the extracted core at every corner.
+     - ``coupling`` in ``signoff/core.toml`` prints ``sum_out_ff``, ``sum_p1_ff`` and ``sum_coupling_ff`` from the extracted core (row ``sum_coupling``, 2.32 fF and 0.16 fF). The ratio row runs on the extracted core at every corner.
    * - Q4
      - The model added the pedestal to a double-sampled read, where it cancels, giving 0.59 to 1.65 mV of model error.
      - serious

@@ -77,3 +77,18 @@ High-range leakage through TGb
 ------------------------------
 
 TGb joins the summing node in the high range, and its PMOS well sat at ``vdd``. The proof at fast, 85 C read 12.19 fC in the high range against 11.06 fC in the low range, about 1.1 pA from that drain junction. TGb's PMOS now sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` follows ``out`` downward from ``vref``, so that junction stays reverse-biased. The leakage deck has a high-range window beside the low-range one and reads -0.029 pA high and -0.015 pA low at fast, 85 C (``signoff sim signoff/wolframcup.toml leakage --corner fast``).
+
+Coupling of the summing node in the drawn core
+----------------------------------------------
+
+The first drawing of the core extracted 4.50 fF from ``sum`` to ``out`` and ``p1`` together (2.33 fF to ``out``, 2.17 fF to ``p1``), against 3 fF, because C0's top plate faced the p1 plates of its neighbours across the array's gaps. In the low range that capacitance is sum-to-out feedback. C0 is now fenced by a ``vss`` guard on TopMetal1, and ``sum`` leaves between the guard and the spare dummy. With the guard drawn the core extracts 2.32 fF to ``out`` and 0.16 fF to ``p1``, and a scratch build of the same script with the guard left out extracts 2.61 fF and 1.02 fF (``python3 -m wolframcup.coupling build/extracted/core.spice core`` after ``signoff extract signoff/core.toml core``).
+
+Time reversal in the wake deck
+------------------------------
+
+The first crossings run of the wake deck at ``slow_fast_passives`` gave no figures. At 12.65 us, just after the high-range wake, ngspice logged "Error: time reversal (1.2650356e-05->1.265028001e-05) in Icarus Shim VPI!", and signoff voids a run with an ngspice error. ngspice had rejected an analog step 75 ps long after Icarus had already run to its end. d_cosim advances Icarus in steps of the time precision, which was 1 ps, so any rejected step that followed a digital event was reported. The sequencer and its d_cosim wrapper now have a 1 ns precision, well below the 10 ns clock edges, and the same crossing completes (``make build/crossings/wake.slow_fast_passives.log``).
+
+Compiled sequencer written twice
+--------------------------------
+
+The crossings and the mismatch runs were started as two make processes at once, and both rebuilt ``build/sequencer.vvp`` into the same file. Icarus then refused the interleaved result ("Program not runnable, 50 errors"), and every wake and proof run started in that minute simulated no sequencer. The Makefile now writes the sequencer and the layout to a file of its own and renames it.

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 module sequencer #(
     // With 11 clocks the reset opens at most 1.5 us after en, 0.4 us after the slowest

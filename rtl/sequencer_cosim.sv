@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+
+// d_cosim advances Icarus in steps of the time precision. With 1 ps, a step that
+// ngspice rejected just after a clock edge was reported as time reversal, which voids the run.
 
 // d_cosim starts every output at 0 before the first clock edge, so the
 // outputs whose reset value is 1 leave inverted and the deck inverts them back.

@@ -113,11 +113,23 @@ def test_inl_and_lowest_output(tmp_path):
     t = np.linspace(0, 115e-6, 11501)
     share = np.clip((t - 10e-6) / 100e-6, 0, 1)
     out = 1.5 - share + 0.006 * share * (1 - share)
-    write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out})
+    # p1 starts 4 mV above vref and follows out down through the divider of the bank
+    p1 = 1.5 + 0.004 - 0.9 * (1.5 - out)
+    write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out, "v(xdut.xcore.p1)": p1, "v(vref)": np.full_like(t, 1.5)})
     times(tmp_path / "inl_times.txt", t_in=10e-6, t_in_end=110e-6)
     figures = post.inl(tmp_path)
     assert figures["inl_pct"] == pytest.approx(0.1, rel=0.05)
     assert figures["out_min_v"] == pytest.approx(1.5 - 0.99, abs=0.002)
+    assert figures["p1_rise_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_inl_refuses_missing_p1(tmp_path):
+    t = np.linspace(0, 115e-6, 1151)
+    out = 1.5 - np.clip((t - 10e-6) / 100e-6, 0, 1)
+    write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out, "v(vref)": np.full_like(t, 1.5)})
+    times(tmp_path / "inl_times.txt", t_in=10e-6, t_in_end=110e-6)
+    with pytest.raises(MeasureError):
+        post.inl(tmp_path)
 
 
 def pulses(t, starts, width):

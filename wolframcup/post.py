@@ -87,9 +87,13 @@ def inl(folder):
     out = column(table, "v(xdut.out)")
     start, stop = times["t_in"] + 1e-6, times["t_in_end"] - 1e-6
     _, out_window = measure.window(t, out, start, stop)
+
+    # p1 floats on the seven high-range units, and above vref it would forward-bias the TGb pmos drain
+    _, p1_rise = measure.window(t, column(table, "v(xdut.xcore.p1)") - column(table, "v(vref)"), times["t_in"], t[-1])
     return {
         "inl_pct": measure.inl_percent(t, vout, start, stop),
         "out_min_v": float(out_window.min()),
+        "p1_rise_mv": float(p1_rise.max()) * 1e3,
     }
 
 
