@@ -23,6 +23,7 @@ proof: all
 	signoff sim signoff/wolframcup.toml proof --corner tt
 
 # crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings
+# a missed row is a figure to record, so each log keeps the run's exit status and make goes on
 CROSSING_BENCHES := startup ota_gain follower loop wake inl pedestal leakage
 CROSSING_CORNERS := slow_hot fast_low fast_cold slow_fast_passives fast_slow_passives
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
@@ -34,7 +35,8 @@ crossings: $(CROSSING_LOGS)
 build/crossings/%.log: all
 	mkdir -p build/crossings
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	signoff sim crossings/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	signoff sim crossings/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
 # 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
@@ -47,7 +49,8 @@ mismatch: $(MISMATCH_LOGS)
 build/mismatch/%.log: all
 	mkdir -p build/mismatch
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	signoff sim mismatch/wolframcup.toml $$bench --corner $$corner -j 1 --out build/mismatch/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	signoff sim mismatch/wolframcup.toml $$bench --corner $$corner -j 1 --out build/mismatch/$* > $@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
 # the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
@@ -60,7 +63,8 @@ compare: $(COMPARE_LOGS)
 build/compare/%.log: all
 	mkdir -p build/compare
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); view=$(word 3,$(subst ., ,$*)); \
-	signoff sim signoff/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 $$([ $$view = schematic ] && echo --schematic) --out build/compare/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	signoff sim signoff/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 $$([ $$view = schematic ] && echo --schematic) --out build/compare/$* > $@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
 test: all

@@ -12,13 +12,18 @@ CONFIG = Path("crossings/wolframcup.toml")
 UNJUDGED = {"pedestal": ("q_ped_fc", "fC", "within 10 (3 sigma of 30 samples), nominal sample shown")}
 
 FIGURES = re.compile(r"(\w+) (\w+)((?: \w+=\S+)*): (.*)")
+STATUS = re.compile(r"signoff sim exit status (\d+)")
 ROW = re.compile(r"row (\w+), (met|missed|failed)( on the schematic)?: (\S+) (\S*) ?\((.*)\) at (\w+)(.*)")
 
 
 def parse(path):
-    figures, rows = None, []
+    figures, rows, status = None, [], 0
     for line in path.read_text().splitlines():
         if line.startswith("Not a sign-off"):
+            continue
+        exit_status = STATUS.fullmatch(line)
+        if exit_status:
+            status = int(exit_status[1])
             continue
         row = ROW.fullmatch(line)
         if row:
@@ -31,6 +36,8 @@ def parse(path):
         raise SystemExit(f"{path}: cannot read '{line}'")
     if figures is None:
         raise SystemExit(f"{path}: no figures")
+    if status and all(row[2] == "met" for row in rows):
+        raise SystemExit(f"{path}: signoff sim exit status {status} with every row met")
     return figures, rows
 
 
