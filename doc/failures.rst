@@ -76,7 +76,7 @@ Each gain-boost amplifier and its cascode form a local loop, which no bench had 
 High-range leakage through TGb
 ------------------------------
 
-TGb joins the summing node in the high range, and its PMOS well sat at ``vdd``. The proof at fast, 85 C read 12.19 fC in the high range against 11.06 fC in the low range, about 1.1 pA from that drain junction. TGb's PMOS now sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` follows ``out`` downward from ``vref``, so that junction stays reverse-biased. The leakage deck has a high-range window beside the low-range one and reads -0.029 pA high and -0.015 pA low at fast, 85 C (``signoff sim signoff/wolframcup.toml leakage --corner fast``).
+TGb joins the summing node in the high range, and its PMOS well sat at ``vdd``. The proof at fast, 85 C read 12.19 fC in the high range against 11.06 fC in the low range, about 1.1 pA from that drain junction. TGb's PMOS now sits in a well tied to ``vref`` with the width of TGa's. In the low range ``p1`` follows ``out`` downward from ``vref``, so that junction stays reverse-biased. The leakage deck has a high-range window beside the low-range one and reads -0.029 pA high and -0.015 pA low at fast, 85 C on the schematic core (``signoff sim signoff/wolframcup.toml leakage --corner fast``), and -0.020 pA and -0.0086 pA on the extracted core in the CI run of release 0.2.
 
 Coupling of the summing node in the drawn core
 ----------------------------------------------

@@ -2,7 +2,7 @@
 
 wolframcup is one channel of a dual-range gated charge integrator on IHP SG13G2 that reads a tungsten Faraday cup at picoampere level. The detector current flows into a summing node held at a 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and eight units in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower drives the ADC sampling load, a beta-multiplier bias feeds the OTA and the follower, and a 1.2 V SystemVerilog sequencer drives every switch through level shifters. The analog path uses 3.3 V sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C.
 
-This is release 0.1: the whole channel as hand-written transistor-level SPICE, integrating at every corner. The layout of the core, the Python error model, the sequencer's sign-off benches and flow, the datasheet and the planted faults of the specification come in later releases and are listed in `signoff/pending`.
+This is release 0.2: the whole channel as hand-written transistor-level SPICE, with the switch-and-capacitor core drawn by a klayout.db script (`layout/core.py`), passed through the kit's DRC, Magic extraction and netgen LVS, and simulated as its extracted netlist in every bench of the channel that contains it. The Python error model, the sequencer's sign-off benches and flow, the datasheet and the last two planted faults come in the next release and are listed in `signoff/pending`.
 
 ```
                  vref 1.5 V ───────────────┬──────────────────┐
@@ -20,32 +20,97 @@ This is release 0.1: the whole channel as hand-written transistor-level SPICE, i
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block, no layout yet), from the run `signoff sim signoff/wolframcup.toml BENCH --corner CORNER` of the bench named in the row, at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V). Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples. `signoff run signoff/wolframcup.toml` runs the same decks with the same seeds and gives the same figures, but takes the mismatch samples at tt only.
+Every figure below comes from the CI run of release 0.2 (`.ci/run` in a clean clone, which runs `signoff run` on `signoff/core.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The Core column says how the switch-and-capacitor core was simulated: as the netlist extracted from `build/layout/core.gds`, or not at all where the bench holds one block alone. The other blocks are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt. The same samples at slow and fast are under Mismatch below.
 
-| Row | Bench | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.97 fC | 9.06 fC | 11.06 fC | met |
-| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.97 fC | 9.05 fC | 12.19 fC | met |
-| leakage, low range, 85 C | leakage | within 2 pA | -0.020 pA | -0.0072 pA | -0.015 pA | met |
-| pedestal (stretch: within 2 fC), 30 samples | pedestal | within 10 fC | -1.28 to -0.86 fC | -0.82 to -0.49 fC | -1.76 to -1.25 fC | met, stretch met |
-| range_ratio, 30 samples | ratio | 7.92 to 8.08 | 7.985 to 8.000 | 7.985 to 8.001 | 7.984 to 8.000 | met |
-| inl, 10 nA for 100 us | inl | at most 0.15 % | 0.0018 % | 0.00073 % | 0.0044 % | met |
-| wake | wake | at most 2 us | 0.874 us | 1.046 us | 0.741 us | met |
-| noise at `vout` | noise | at most 0.5 mV | 0.338 mV | 0.272 mV | 0.400 mV | met |
-| active_current | supply | at most 400 uA at tt | 285 uA | 214 uA | 385 uA | met |
-| powerdown_current, 85 C (stretch) | supply | at most 0.5 uA | 0.0072 uA | 0.00090 uA | 0.048 uA | met |
-| phase_margin of the reset loop | loop | at least 60 deg | 77.6 deg | 77.2 deg | 76.7 deg | met |
-| bias_startup | startup | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| model_agreement | model | within 0.5 mV | | | | not built (pending) |
-| sequencer_bench, _reset, _route, _setup, _hold | sequencer benches and flow | | | | | not built (pending) |
-| noise_operating_point (project) | noise | 1 | 1 | 1 | 1 | met |
-| ratio_resolution (project): 1% more low-range charge | ratio | 0.9 to 1.1 % at tt | 1.0000 % | 1.0000 % | 1.0000 % | met |
-| ota_gain_floor (project), `out` 0.35 to 1.55 V | ota_gain | at least 80 dB | 97.6 dB | 104.0 dB | 87.2 dB | met |
-| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV | follower | at most 100 ns | 47.9 ns | 63.3 ns | 34.0 ns | met |
-| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | 95 to 105 fC at tt | 99.76 fC | 90.69 fC | 110.77 fC | met |
-| regate_residual (project): 8 pC then a 16-clock reset | regate | within 1 mV | -0.00005 mV | 0.00005 mV | 0.00006 mV | met |
+| Row | Bench | Core | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|---|
+| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | extracted | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.95 fC | 9.05 fC | 11.04 fC | met |
+| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | extracted | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.92 fC | 9.01 fC | 10.98 fC | met |
+| leakage, low range, 85 C | leakage | extracted | within 2 pA | -0.0040 pA | -0.0068 pA | -0.0086 pA | met |
+| leakage, core alone, 85 C (`signoff/core.toml`) | core_leakage | extracted | within 2 pA | -0.0177 pA | -0.0259 pA | -0.0066 pA | met |
+| pedestal (stretch: within 2 fC), 30 samples | pedestal | extracted | within 10 fC | -1.31 to -1.08 fC | | | met, stretch met |
+| range_ratio, 30 samples | ratio | extracted | 7.92 to 8.08 | 8.0055 to 8.0234 | | | met |
+| inl, 10 nA for 100 us | inl | extracted | at most 0.15 % | 0.0018 % | 0.00073 % | 0.0045 % | met |
+| wake, `en` to `vout` within 1 mV, either range | wake | extracted | at most 2 us | 0.972 us | 1.114 us | 0.854 us | met |
+| noise at `vout` | noise | extracted | at most 0.5 mV | 0.339 mV | 0.273 mV | 0.400 mV | met |
+| active_current | supply | extracted | at most 400 uA at tt | 285 uA | | | met |
+| powerdown_current, 85 C (stretch) | supply | extracted | at most 0.5 uA | 0.0072 uA | 0.00090 uA | 0.048 uA | met |
+| phase_margin, worst integrator loop | loop | extracted | at least 60 deg | 75.4 deg | 75.1 deg | 74.5 deg | met |
+| bias_startup | startup | none | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
+| model_agreement | model | | within 0.5 mV | | | | not built (pending) |
+| sequencer_bench, _reset, _route, _setup, _hold | sequencer benches and flow | | | | | | not built (pending) |
+| leakage_high (project): high range, 85 C | leakage | extracted | within 2 pA | -0.033 pA | -0.085 pA | -0.020 pA | met |
+| boost_phase_margin (project): worst gain-boost loop | loop | extracted | at least 60 deg | 79.6 deg | 79.2 deg | 79.8 deg | met |
+| wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | extracted | at most 2 us | 1.501 us | 1.501 us | 1.501 us | met |
+| wake_level (project): `vout` less its settled level as the reset opens | wake | extracted | within 1 mV | -0.0056 mV | -0.043 mV | -0.0006 mV | met |
+| sum_coupling (project, `signoff/core.toml`): `sum` to `out` and p1 | coupling | extracted | at most 3 fF | 2.48 fF | | | met |
+| noise_operating_point (project) | noise | extracted | 1 | 1 | 1 | 1 | met |
+| ratio_resolution (project): 1% more low-range charge | ratio | extracted | 0.9 to 1.1 % at tt | 1.0000 % | | | met |
+| ota_gain_floor (project), `out` 0.35 to 1.55 V | ota_gain | none | at least 80 dB | 97.6 dB | 104.0 dB | 87.2 dB | met |
+| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV | follower | none | at most 100 ns | 47.9 ns | 63.3 ns | 34.0 ns | met |
+| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | extracted | 95 to 105 fC at tt | 99.61 fC | | | met |
+| regate_residual (project): 8 pC then a 16-clock reset | regate | extracted | within 1 mV | -0.0000014 mV | -0.0000022 mV | -0.000016 mV | met |
 
-The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%; the leakage and pedestal benches measure the capacitance in the same run. At fast, 85 C, the high range reads about 1 pA more than the low range: the drain junction of the TGb PMOS, whose well is at `vdd`, joins the summing node only in the high range. The specification bounds the leakage in the low range only.
+The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. Every row of the specification that is built is met at every corner. The model and the sequencer's rows are open until the next release.
+
+## Schematic and extracted core
+
+The main figures with the core as its schematic and as its extracted layout, from `make compare` (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C.
+
+| Figure | Bench | tt, schematic | tt, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|
+| low-range read, 10 pA for 1 ms | proof | 9.978 fC | 9.951 fC | 11.072 fC | 11.042 fC |
+| high-range read, 10 pA for 1 ms | proof | 9.971 fC | 9.920 fC | 11.038 fC | 10.977 fC |
+| pedestal, nominal sample | pedestal | -1.008 fC | -1.194 fC | -1.442 fC | -1.740 fC |
+| leakage, low range | leakage | -0.0177 pA | -0.0040 pA | -0.0132 pA | -0.0086 pA |
+| leakage, high range | leakage | -0.0104 pA | -0.0328 pA | -0.0176 pA | -0.0198 pA |
+| low-range capacitance | leakage | 1.0057 pF | 1.0081 pF | 0.9054 pF | 0.9079 pF |
+| range ratio | ratio | 7.9997 | 8.0138 | 7.9997 | 8.0153 |
+| noise at `vout` | noise | 0.347 mV | 0.339 mV | 0.410 mV | 0.400 mV |
+| phase margin, worst integrator loop | loop | 76.2 deg | 75.4 deg | 75.1 deg | 74.5 deg |
+| phase margin, worst gain-boost loop | loop | 79.7 deg | 79.6 deg | 79.8 deg | 79.8 deg |
+
+The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 fF from `sum` to `out` that the coupling bench reads, and about 34 fF to the high range, most of it the 30 fF that the extraction finds between p1 and `out` in the wiring of the bank. Together they move the ratio up by 0.18%.
+
+## Mismatch at slow and fast
+
+`make mismatch` runs four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core). Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
+
+| Figure | Bench | Limit | slow | fast |
+|---|---|---|---|---|
+| OTA gain floor, `out` 0.35 to 1.55 V | ota_gain | at least 80 dB | 102.0 to 106.6 dB | 86.2 to 88.3 dB |
+| INL, 10 nA for 100 us | inl | at most 0.15 % | 0.00061 to 0.00082 % | 0.0043 to 0.0047 % |
+| pedestal | pedestal | within 10 fC (stretch 2 fC) | -0.730 to -0.557 fC | -1.923 to -1.566 fC |
+| range ratio | ratio | 7.92 to 8.08 | 8.0042 to 8.0222 | 8.0070 to 8.0249 |
+
+## Crossings
+
+`make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run.
+
+## Drawn core
+
+![drawn layout of the core](doc/core_layout.png)
+
+The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on `vss`. The seven high-range units share p1 on TopMetal1 and `out` on Metal5. A `vss` guard on TopMetal1 fences C0 from the p1 plates, and `sum` leaves on TopMetal1 between the guard and the spare dummy. The ten switch transistors stand in one row left of the array inside a substrate-tie ring, with TG1 and TGa nearest the `sum` track, and the PMOS of TG1, TGa and TGb each in its own n-well tied to `vref`.
+
+`signoff run signoff/core.toml` passes the kit's DRC, LVS and extraction, and judges the core alone against the leakage row at 85 C and the coupling row of the project. `python3 -m wolframcup.kit_rules build/layout/core.gds core --check`, run by `make test`, measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal.
+
+| Figure | Source | Limit | Value |
+|---|---|---|---|
+| leakage into `sum`, core alone, 85 C | core_leakage, extracted | within 2 pA | -0.0066 to -0.0259 pA |
+| `sum` to `out` and to p1, cap_cmim left out | coupling, extracted | at most 3 fF | 2.48 fF (2.32 and 0.16) |
+| farthest N+ from a substrate tie (LU.b) | kit_rules, drawn | at most 20 um | 3.5 um |
+| smallest margin beside wide metal | kit_rules, drawn | at least 0 | 0.36 um |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Patch | Must fail | Result |
+|---|---|---|---|---|
+| C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught in the CI run |
+| gain-boost compensation left out | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` | row `boost_phase_margin` | caught in the CI run |
+| noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught in the CI run |
 
 ## Running
 
@@ -53,11 +118,13 @@ The main job is the proof at the typical corner, which runs the sequencer in ngs
 
     make proof
 
-The tests are the unit tests of the measurement code and the sequencer, then the whole sign-off on every configuration in `signoff/`:
+The tests are the unit tests of the measurement code and the sequencer, the kit-rule measurement of the drawn core, then the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing, builds the sequencer and runs `make test`. A whole CI run took 1144 s on 8 cores, most of it the proof at the slow corner.
+`.ci/run` installs what is missing, builds the sequencer and the layout and runs `make test`. The CI run of release 0.2 took 1075 s on 8 cores, most of it the proof at the slow corner (17.2 minutes in that run).
+
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot.
 
 ## Tools
 
@@ -68,7 +135,8 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list |
 | ngspice 45 with d_cosim | every bench |
 | Icarus Verilog 13 | the sequencer, in its testbench and inside ngspice through d_cosim |
-| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | device models and the 1.2 V standard cells |
+| KLayout 0.30 | `klayout` runs the layout script with the kit's PCells; the Python module `klayout` reads layouts in the kit-rule measurement |
+| IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | device models, PCells, DRC and LVS rules, and the 1.2 V standard cells |
 | Python 3 with numpy and pytest | the measurement code and the tests |
 
 ## Files
@@ -76,12 +144,14 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: `core`, `ota`, `bias`, `lshift`, `follower`, and the analog top `channel` |
+| `layout/` | the layout script of the core and its plot |
 | `rtl/` | the sequencer and the wrapper that d_cosim loads |
 | `benches/` | one ngspice deck a bench, with the shared detector and ADC fixture |
-| `wolframcup/` | the measurement code that turns the decks' waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, the sequencer testbench and the planted test bugs |
-| `doc/` | the design review and the design failures met so far |
+| `wolframcup/` | the measurement code that turns the decks' waveforms into figures, the kit-rule measurement and the coupling figure |
+| `signoff/` | the sign-off configurations of the channel and the core, the locked limits and the pending list |
+| `crossings/`, `mismatch/` | configurations for the runs outside CI, and the writer of the crossings page |
+| `tests/` | unit tests, the sequencer testbench, test layouts and netlists in `tests/cases/`, and the planted test bugs |
+| `doc/` | the design review, the design failures, the crossings and the layout plot |
 
 ## Interface
 
@@ -100,4 +170,4 @@ The project needs these tools on the machine:
 | sample | out | 1.2 V | 3-clock strobe after s3 closes; the ADC samples at its fall for the first read |
 | hold | out | 1.2 V | 4-clock strobe after the window; the ADC samples at its fall for the last read |
 
-A read is the output at the fall of `sample` less the output at the fall of `hold`, so the reset pedestal cancels. The beam must start after `sample` falls, which is at most 8 clocks after `gate` rises when the reset has been closed for its minimum of 16 clocks. After `hold` the reset closes automatically. The ADC load assumed in every bench is a switch of about 1 kOhm and 2 pF.
+A read is the output at the fall of `sample` less the output at the fall of `hold`, so the reset pedestal cancels. The beam must start after `sample` falls, which is at most 8 clocks after `gate` rises when the reset has been closed for its minimum of 16 clocks. After `hold` the reset closes automatically. After `en` rises, the reset stays closed for the wake, and with `gate` raised together with `en` it opens 1.50 us after `en` at every corner (row wake_open). The ADC load assumed in every bench is a switch of about 1 kOhm and 2 pF.
