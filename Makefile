@@ -22,22 +22,26 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 proof: all
 	signoff sim signoff/wolframcup.toml proof --corner tt
 
-# crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings
+# one run outside CI, logged as build/KIND/BENCH.CORNER[.VIEW].log; $(1) configuration, $(2) more options
 # a missed row is a figure to record, so each log keeps the run's exit status and make goes on
+define record
+	mkdir -p $(@D)
+	signoff sim $(1) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) $(2) -j 1 --out $(basename $@) > $@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
+endef
+
+# crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings
 CROSSING_BENCHES := startup ota_gain follower loop wake inl pedestal leakage
 CROSSING_CORNERS := slow_hot fast_low fast_cold slow_fast_passives fast_slow_passives
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
-	python3 crossings/table.py build/crossings doc/crossings.rst
+	python3 crossings/table.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: all
-	mkdir -p build/crossings
-	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	signoff sim crossings/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; \
-	echo "signoff sim exit status $$?" >> $@.part
-	mv $@.part $@
+build/crossings/%.log: build/sequencer.vvp build/layout/core.gds
+	$(call record,crossings/wolframcup.toml,--samples 0)
 
 # 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
 MISMATCH_BENCHES := ota_gain inl pedestal ratio
@@ -46,12 +50,8 @@ MISMATCH_LOGS := $(foreach bench,$(MISMATCH_BENCHES),$(foreach corner,slow fast,
 mismatch: $(MISMATCH_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/mismatch/%.log: all
-	mkdir -p build/mismatch
-	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	signoff sim mismatch/wolframcup.toml $$bench --corner $$corner -j 1 --out build/mismatch/$* > $@.part 2>&1; \
-	echo "signoff sim exit status $$?" >> $@.part
-	mv $@.part $@
+build/mismatch/%.log: build/sequencer.vvp build/layout/core.gds
+	$(call record,mismatch/wolframcup.toml,)
 
 # the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
 COMPARE_BENCHES := proof pedestal leakage ratio noise loop
@@ -60,12 +60,8 @@ COMPARE_LOGS := $(foreach bench,$(COMPARE_BENCHES),$(foreach corner,tt fast,$(fo
 compare: $(COMPARE_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/compare/%.log: all
-	mkdir -p build/compare
-	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); view=$(word 3,$(subst ., ,$*)); \
-	signoff sim signoff/wolframcup.toml $$bench --corner $$corner --samples 0 -j 1 $$([ $$view = schematic ] && echo --schematic) --out build/compare/$* > $@.part 2>&1; \
-	echo "signoff sim exit status $$?" >> $@.part
-	mv $@.part $@
+build/compare/%.log: build/sequencer.vvp build/layout/core.gds
+	$(call record,signoff/wolframcup.toml,--samples 0 $(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic))
 
 test: all
 	python3 -m pytest -q tests

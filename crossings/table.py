@@ -1,11 +1,10 @@
-"""writes doc/crossings.rst from the logs of `make crossings`"""
+"""writes doc/crossings.rst from the logs of `make crossings`: table.py LOGS OUTPUT BENCH..."""
 
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["startup", "ota_gain", "follower", "loop", "wake", "inl", "pedestal", "leakage"]
 CONFIG = Path("crossings/wolframcup.toml")
 
 # rows judged on mismatch samples print no verdict for the nominal sample, so their figure is shown as printed
@@ -41,7 +40,7 @@ def parse(path):
     return figures, rows
 
 
-def main(logs, output):
+def main(logs, output, benches):
     corners = tomllib.loads(CONFIG.read_text())["corner"]
     lines = [
         "Crossings of the corners",
@@ -51,7 +50,7 @@ def main(logs, output):
         "``make -k -j2 crossings`` (configuration ``crossings/wolframcup.toml``, which adds these corners to ``signoff/wolframcup.toml``) "
         "for release 0.2. Benches that contain the core simulate its extracted layout. The leakage deck runs at 85 C at every corner, as its rows ask. "
         "The slow process at -40 C and 3.0 V is the slow corner of every CI run, so it is not repeated here. "
-        "This page is written by ``python3 crossings/table.py`` from the logs in ``build/crossings/``.",
+        "This page is written by ``crossings/table.py`` from the logs in ``build/crossings/``.",
         "",
         "The first wake runs gave no figures. At every crossing they simulated no sequencer, because two make processes "
         "had written the compiled sequencer at once, and at slow_fast_passives a rerun stopped on a d_cosim time reversal. "
@@ -78,7 +77,7 @@ def main(logs, output):
     lines += [f"     - {corner['name']}" for corner in corners]
 
     runs = {}
-    for bench in BENCHES:
+    for bench in benches:
         for corner in corners:
             path = Path(logs) / f"{bench}.{corner['name']}.log"
             if not path.is_file():
@@ -86,7 +85,7 @@ def main(logs, output):
             runs[bench, corner["name"]] = parse(path)
 
     missed = []
-    for bench in BENCHES:
+    for bench in benches:
         if bench in UNJUDGED:
             name, unit, limit = UNJUDGED[bench]
             cells = []
@@ -117,7 +116,7 @@ def main(logs, output):
     lines += [""]
     lines += ["Every row was met at every crossing." if not missed else "Missed: " + ", ".join(missed) + "."]
     lines += ["", "Printed figures", "---------------", "", "Each run printed these figures, as ``BENCH CORNER: figures``.", ""]
-    for bench in BENCHES:
+    for bench in benches:
         for corner in corners:
             figures = runs[bench, corner["name"]][0]
             lines += [f"* ``{figures[1]} {figures[2]}{figures[3]}``: {figures[4]}"]
@@ -125,4 +124,6 @@ def main(logs, output):
 
 
 if __name__ == "__main__":
-    main(*(sys.argv[1:] or ["build/crossings", "doc/crossings.rst"]))
+    if len(sys.argv) < 4:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])

@@ -1,7 +1,7 @@
 Crossings of the corners
 ========================
 
-The shortest bench of each block was run once at the crossings of the specification's ranges, with nominal devices, by ``make -k -j2 crossings`` (configuration ``crossings/wolframcup.toml``, which adds these corners to ``signoff/wolframcup.toml``) for release 0.2. Benches that contain the core simulate its extracted layout. The leakage deck runs at 85 C at every corner, as its rows ask. The slow process at -40 C and 3.0 V is the slow corner of every CI run, so it is not repeated here. This page is written by ``python3 crossings/table.py`` from the logs in ``build/crossings/``.
+The shortest bench of each block was run once at the crossings of the specification's ranges, with nominal devices, by ``make -k -j2 crossings`` (configuration ``crossings/wolframcup.toml``, which adds these corners to ``signoff/wolframcup.toml``) for release 0.2. Benches that contain the core simulate its extracted layout. The leakage deck runs at 85 C at every corner, as its rows ask. The slow process at -40 C and 3.0 V is the slow corner of every CI run, so it is not repeated here. This page is written by ``crossings/table.py`` from the logs in ``build/crossings/``.
 
 The first wake runs gave no figures. At every crossing they simulated no sequencer, because two make processes had written the compiled sequencer at once, and at slow_fast_passives a rerun stopped on a d_cosim time reversal. Both are described in the design failures. The wake figures below come from runs made after both fixes.
 
@@ -169,11 +169,11 @@ Each run printed these figures, as ``BENCH CORNER: figures``.
 * ``wake fast_cold``: t_wake_us=0.91745, t_open_us=1.501, open_error_mv=-0.00028621, t_wake_low_us=0.87966, t_open_low_us=1.501, open_error_low_mv=-0.00028243, vout_level_low_v=2.2832, t_wake_high_us=0.91745, t_open_high_us=1.501, open_error_high_mv=-0.00028621, vout_level_high_v=2.2832
 * ``wake slow_fast_passives``: t_wake_us=0.97715, t_open_us=1.501, open_error_mv=-0.00091616, t_wake_low_us=0.895, t_open_low_us=1.501, open_error_low_mv=-0.00091616, vout_level_low_v=2.3941, t_wake_high_us=0.97715, t_open_high_us=1.501, open_error_high_mv=-0.00060276, vout_level_high_v=2.3941
 * ``wake fast_slow_passives``: t_wake_us=1.0013, t_open_us=1.501, open_error_mv=-0.024099, t_wake_low_us=1.0013, t_open_low_us=1.501, open_error_low_mv=-0.024099, vout_level_low_v=2.1681, t_wake_high_us=0.95296, t_open_high_us=1.501, open_error_high_mv=-0.023881, vout_level_high_v=2.1681
-* ``inl slow_hot``: inl_pct=0.0010985, out_min_v=0.60665
-* ``inl fast_low``: inl_pct=0.0037107, out_min_v=0.40953
-* ``inl fast_cold``: inl_pct=0.0024567, out_min_v=0.4104
-* ``inl slow_fast_passives``: inl_pct=0.001437, out_min_v=0.40899
-* ``inl fast_slow_passives``: inl_pct=0.0020537, out_min_v=0.60779
+* ``inl slow_hot``: inl_pct=0.0010985, out_min_v=0.60665, p1_rise_mv=-6.6311
+* ``inl fast_low``: inl_pct=0.0037107, out_min_v=0.40953, p1_rise_mv=-8.039
+* ``inl fast_cold``: inl_pct=0.0024567, out_min_v=0.4104, p1_rise_mv=-6.1291
+* ``inl slow_fast_passives``: inl_pct=0.001437, out_min_v=0.40899, p1_rise_mv=-7.9122
+* ``inl fast_slow_passives``: inl_pct=0.0020537, out_min_v=0.60779, p1_rise_mv=-5.1929
 * ``pedestal slow_hot``: q_ped_fc=-0.4867, c_low_pf=1.1086
 * ``pedestal fast_low``: q_ped_fc=-0.51499, c_low_pf=0.9081
 * ``pedestal fast_cold``: q_ped_fc=-1.9268, c_low_pf=0.90727
