@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build/sequencer.vvp build/layout/core.gds
 
-build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+build/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s sequencer_cosim -o $@.$$$$ $^ && mv $@.$$$$ $@
 

@@ -37,7 +37,7 @@ module sequencer #(
     logic en_meta, en_sync;
     logic gate_meta, gate_sync;
     logic range_meta, range_sync;
-    logic clock_request, clock_open, gated_clk;
+    logic clock_request, gated_clk;
     logic want_hi;
 
     // clock gate
@@ -45,11 +45,7 @@ module sequencer #(
     // reset synchroniser sits behind the gate and needs edges to release.
     assign clock_request = en_sync || state != SLEEP || !reset_n;
 
-    always_latch
-        if (!clk)
-            clock_open = clock_request;
-
-    assign gated_clk = clk & clock_open;
+    clock_gate gate_cell (.clk(clk), .enable(clock_request), .gated_clk(gated_clk));
 
     // reset synchroniser
     always_ff @(posedge gated_clk or negedge rst_n)

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/sequencer.sv", "tests/sequencer_tb.sv"]
+SOURCES = ["rtl/sequencer.sv", "rtl/clock_gate.sv", "tests/sequencer_tb.sv"]
 PATCH = "tests/faults/overlap_s3.patch"
 CLOSING = re.compile(r"(\d+) passed, (\d+) failed")
 
