@@ -22,6 +22,11 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 proof: all
 	signoff sim signoff/wolframcup.toml proof --corner tt
 
+# the sequencer through the stock flow, in build/seq_flow
+.PHONY: seq_flow
+seq_flow:
+	python3 -m wolframcup.seq_flow
+
 # one run outside CI, logged as build/KIND/BENCH.CORNER[.VIEW].log; $(1) configuration, $(2) more options
 # a missed row is a figure to record, so each log keeps the run's exit status and make goes on
 define record

@@ -8,7 +8,7 @@ wolframcup short window, 10 nA for 10 us starting at the latest time after gate
 .include benches/fixture.inc
 
 * control ports from bench sources, on the clock edges that the sequencer gives for
-* gate rising 1.2 ns after a clock edge, its worst phase (tests/sequencer_tb.sv checks
+* gate rising 1.2 ns after a clock edge, its worst phase (benches/seq_bench.sv checks
 * the latency): reset opens 3 clocks after gate, s3 closes one clock later and sample
 * lasts 3 clocks, so sample falls 8 clocks after gate; gate falls at 16 us
 * beam 10 nA from 5.8523 us to 15.8523 us, starting as sample falls

@@ -2,7 +2,7 @@
 
 * reset t cell
 * The pmos beside sum sits in a well tied to vref, so that its drain junction has no
-* bias. With the well at vdd it leaked 0.44 pA into sum at tt and 1.7 pA at fast, 85 C.
+* bias. With the well at vdd it leaked 0.28 pA into sum at tt and 1.1 pA at fast, 85 C, on the schematic.
 * 1.6 um against the 1 um nmos cancels channel charge at 1.5 v (tt 0.0 fC, slow -0.2, fast +0.2)
 xtg1n sum rst m1 vss sg13_hv_nmos w=1u l=0.45u
 xtg1p sum rstb m1 vref sg13_hv_pmos w=1.6u l=0.4u

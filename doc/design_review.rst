@@ -34,7 +34,7 @@ First review
      - A gate that rises during WAKE or during the exit from HOLD is an edge that RESET never sees, so the window is lost.
      - serious
      - INTEGRATE starts on the synchronised gate level, held pending until RESET allows it, and at least two clocks after the last range change.
-     - ``tests/sequencer_tb.sv`` cases for gate with ``en``, gate in the last WAKE clock, gate in the HOLD exit, and ``range_hi`` moving while gate is high.
+     - ``seq_bench`` (benches/seq_bench.sv) cases for gate with ``en``, gate in the last WAKE clock, gate in the HOLD exit, and ``range_hi`` moving while gate is high.
    * - R5
      - With rhigh the slow-corner reference current is a third of typical, and the wake takes 2.9 us.
      - serious
@@ -54,7 +54,7 @@ First review
      - The first read of a window has no strobe, so the kick of s3 stays in the read.
      - minor
      - ``sample`` is strobed from the clock after s3 closes, and the beam must start after ``sample`` falls.
-     - ``tests/sequencer_tb.sv`` checks the latency and the strobe.
+     - ``seq_bench`` (benches/seq_bench.sv) checks the latency and the strobe.
    * - R9
      - The ratio budget left out the finite-gain term and used a high-range feedback factor of 0.44 instead of 0.42.
      - minor
@@ -64,7 +64,7 @@ First review
      - The rule that no two switches sharing a node close together is false for the TG pairs, which close together by design, and it misses the real hazards.
      - minor
      - Two break-before-make pairs, s3 against TG1 and TG2 and s2 against TGa and TGb, one clock apart.
-     - ``tests/sequencer_tb.sv`` asserts both pairs on every clock.
+     - ``seq_bench`` (benches/seq_bench.sv) asserts both pairs on every clock.
    * - R11
      - Leakage and pedestal scaled by the nominal 1 pF read 9% low on the 1.1 pF units of the slow corner.
      - minor
@@ -87,17 +87,17 @@ Second review
      - A gate that rises during the exit from HOLD is served as soon as RESET is reached, so the reset may be closed for one or two clocks and 8 pF from full swing is left partly charged at the slow corner.
      - serious
      - The reset stays closed for at least 16 clocks (1.6 us), counted from its closing and again from the last change of the range.
-     - ``tests/sequencer_tb.sv`` cases for a full window followed by an immediate re-gate and for a range change with gate high. ``regate`` reads 8 pC in the high range, closes the reset for 16 clocks and prints how far ``out`` is from its level before the read (row ``regate_residual``, within 1 mV).
+     - ``seq_bench`` (benches/seq_bench.sv) cases for a full window followed by an immediate re-gate and for a range change with gate high. ``regate`` reads 8 pC in the high range, closes the reset for 16 clocks and prints how far ``out`` is from its level before the read (row ``regate_residual``, within 1 mV).
    * - S2
      - The end of HOLD is undefined, and ``en`` falling before the read either finishes HOLD or erases the charge, depending on the reading of the plan.
      - serious
      - HOLD lasts exactly 4 clocks and then returns to RESET. ``en`` falling in INTEGRATE ends the window as a falling gate would, ``en`` falling in HOLD lets HOLD complete, and the channel sleeps only after that.
-     - ``tests/sequencer_tb.sv`` cases for the length of HOLD and for ``en`` falling in INTEGRATE and in HOLD.
+     - ``seq_bench`` (benches/seq_bench.sv) cases for the length of HOLD and for ``en`` falling in INTEGRATE and in HOLD.
    * - S3
      - A beam that starts three clocks after ``gate`` is partly inside the first read and is subtracted.
      - minor
      - The beam must start after ``sample`` falls, at most 8 clocks after ``gate`` rises when the sequencer is in RESET with the reset time over.
-     - ``tests/sequencer_tb.sv`` checks the latency from ``gate`` to the end of ``sample`` for five phases of ``gate`` against the clock. ``short`` reads 10 nA for 10 us with ``gate`` at its worst phase and the beam starting 8 clocks after it (row ``short_read_typ``).
+     - ``seq_bench`` (benches/seq_bench.sv) checks the latency from ``gate`` to the end of ``sample`` for five phases of ``gate`` against the clock. ``short`` reads 10 nA for 10 us with ``gate`` at its worst phase and the beam starting 8 clocks after it (row ``short_read_typ``).
    * - S4
      - The follower may not settle the ADC load within the one-clock ``sample`` strobe when the ADC holds a value 1 V away.
      - minor
@@ -122,7 +122,7 @@ The first cut was read as netlists, decks and waveforms from a clean-clone CI ru
      - WAKE lasted 20 clocks, so with ``gate`` raised together with ``en`` the reset opened 2.35 us after ``en`` and ``sample`` fell at 2.85 us in an Icarus run, beyond the 2 us of the wake row, while the analog wake took 0.74 to 1.05 us.
      - serious
      - WAKE is sized from the slowest wake measured in either range, ``range_hi`` is taken at the SLEEP exit so that a range change falls inside WAKE, and the WAKE count alone holds the reset after SLEEP.
-     - ``wake`` runs a low-range and a high-range wake with ``gate`` raised together with ``en`` and prints ``t_wake_us``, ``t_open_us`` and ``open_error_mv`` (rows ``wake``, ``wake_open`` and ``wake_level``). ``tests/sequencer_tb.sv`` follows the new count and range timing.
+     - ``wake`` runs a low-range and a high-range wake with ``gate`` raised together with ``en`` and prints ``t_wake_us``, ``t_open_us`` and ``open_error_mv`` (rows ``wake``, ``wake_open`` and ``wake_level``). ``seq_bench`` (benches/seq_bench.sv) follows the new count and range timing.
    * - W2
      - At fast, 85 C the high range read 12.19 fC against 11.06 fC in the low range, about 1.1 pA from the drain junction of the TGb PMOS, whose well was at ``vdd``.
      - serious

@@ -1,0 +1,32 @@
+* controls held at low-range integrate levels
+vrst rst_src 0 0
+vs3 s3_src 0 {vddl}
+vhi hi_src 0 0
+vs2 s2_src 0 {vddl}
+vpd pd_src 0 0
+vadcon adc_on 0 {vdd}
+vadconb adc_onb 0 0
+idet vref iin 0 ac 1
+
+* holds the operating point across the open reset, its own noise left out
+* The inductor gives the solver a path at dc and is over 6 TOhm from 1 kHz up.
+rhold iin xdut.out 1t noisy=0
+lhold iin xdut.out 1g
+
+* the floating top plates of the range bank need a path at dc in the low range
+.options rshunt=1e12
+.noise v(vout) idet dec 40 1k 10meg
+.control
+op
+let i_supply = -i(vdd) - i(vddl)
+let v_out = v(xdut.out)
+let v_vout = v(vout)
+let v_ref = v(vref)
+let v_dd = v(vdd)
+print i_supply v_out v_vout v_ref v_dd > noise_op.txt
+run
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+.endc
