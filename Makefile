@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout test proof crossings mismatch compare clean
+.PHONY: all layout test proof crossings mismatch compare records clean
 
 all: build/sequencer.vvp build/layout/core.gds
 
@@ -67,6 +67,15 @@ compare: $(COMPARE_LOGS)
 
 build/compare/%.log: build/sequencer.vvp build/layout/core.gds
 	$(call record,signoff/wolframcup.toml,--samples 0 $(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic))
+
+# model records and datasheet plots from one sign-off run of signoff/wolframcup.toml, outside CI
+# make records RUN=../ci-clone/build/signoff/wolframcup LABEL="the CI run of 1a2b3c4"
+RUN ?= build/signoff/wolframcup
+records:
+	test -n "$(LABEL)" || { echo "records: LABEL must name the run"; exit 1; }
+	python3 -m model.records $(RUN) "$(LABEL)"
+	python3 -m wolframcup.plots $(RUN) "$(LABEL)"
+	python3 -m wolframcup.datasheet $(RUN) "$(LABEL)"
 
 test: all
 	python3 -m pytest -q tests

@@ -24,7 +24,7 @@ sprevious previous vadc previous_on 0 previous_switch
 vprevious_on previous_on 0 pwl(0 1 4u 1 4.001u 0)
 .model previous_switch sw vt=0.5 ron=1k roff=1e15
 
-.save v(vadc) v(sample) v(hold)
+.save v(vadc) v(vout) v(sample) v(hold)
 * picoampere currents at the summing node need abstol below its 1 pA default
 * At 1 fA the high range took 17 Newton iterations a step, against 3 at 0.1 pA, and a
 * 50 us window read the same within 0.2% at tt and fast (design failures, proof run time).
@@ -34,6 +34,6 @@ vprevious_on previous_on 0 pwl(0 1 4u 1 4.001u 0)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata proof.txt v(vadc) v(sample) v(hold)
+wrdata proof.txt v(vadc) v(vout) v(sample) v(hold)
 .endc
 .end

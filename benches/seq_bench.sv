@@ -368,13 +368,18 @@ module seq_bench;
     endtask
 
     // gate falls and the window ends
-    task automatic end_window();
-        into_clock(30.0);
-        gate = 1'b0;
-        expect_output("hold rises", P_HOLD, 1'b1, 5);
+    // hold within limit clocks of the window's end, then the reset closes
+    task automatic close_window(input int limit);
+        expect_output("hold rises", P_HOLD, 1'b1, limit);
         expect_output("hold falls", P_HOLD, 1'b0, HOLD_CLOCKS + 1);
         expect_output("reset closes", P_RST, 1'b1, 3);
         check_hold();
+    endtask
+
+    task automatic end_window();
+        into_clock(30.0);
+        gate = 1'b0;
+        close_window(5);
     endtask
 
     task automatic check_sleep();
@@ -590,10 +595,7 @@ module seq_bench;
         gate = 1'b0;
         repeat (2) @(posedge clk);
         #(GUARD) gate = 1'b1;
-        expect_output("hold rises", P_HOLD, 1'b1, 5);
-        expect_output("hold falls", P_HOLD, 1'b0, HOLD_CLOCKS + 1);
-        expect_output("reset closes", P_RST, 1'b1, 3);
-        check_hold();
+        close_window(5);
         expect_output("second window starts", P_RST, 1'b0, RESET_CLOCKS + 4);
         check("reset closed for RESET_CLOCKS", t_rst_fall - t_rst_rise >= RESET_CLOCKS * PERIOD,
               $sformatf("%0d clocks", clocks(t_rst_fall - t_rst_rise)));
@@ -622,10 +624,7 @@ module seq_bench;
         into_clock(60.0);
         gate = 1'b0;
         check_entry();
-        expect_output("hold rises", P_HOLD, 1'b1, 3);
-        expect_output("hold falls", P_HOLD, 1'b0, HOLD_CLOCKS + 1);
-        expect_output("reset closes", P_RST, 1'b1, 3);
-        check_hold();
+        close_window(3);
 
         case_name = "en falling in the strobe";
         into_clock(35.0);
@@ -634,10 +633,7 @@ module seq_bench;
         into_clock(40.0);
         en = 1'b0;
         check_entry();
-        expect_output("hold rises", P_HOLD, 1'b1, 3);
-        expect_output("hold falls", P_HOLD, 1'b0, HOLD_CLOCKS + 1);
-        expect_output("reset closes", P_RST, 1'b1, 3);
-        check_hold();
+        close_window(3);
         expect_output("pd rises", P_PD, 1'b1, 6);
         check_sleep();
         into_clock(45.0);
@@ -654,10 +650,7 @@ module seq_bench;
         repeat (3) @(posedge clk);
         into_clock(25.0);
         en = 1'b0;
-        expect_output("hold rises", P_HOLD, 1'b1, 5);
-        expect_output("hold falls", P_HOLD, 1'b0, HOLD_CLOCKS + 1);
-        expect_output("reset closes", P_RST, 1'b1, 3);
-        check_hold();
+        close_window(5);
         expect_output("pd rises", P_PD, 1'b1, 6);
         check("pd rises after the reset closes", t_pd_rise > t_rst_rise,
               $sformatf("rst rose at %0.1f ns, pd rose at %0.1f ns", t_rst_rise, t_pd_rise));

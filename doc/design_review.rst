@@ -167,7 +167,7 @@ The revised plan and the first cut were read again, with cases worked by hand fr
      - A core fault meant to move the model (TG1 and TGa wells at ``vdd``) moves the model and the transistors together, so the agreement row stays met. Once the core has its layout, a patch to ``circuits/core.spice`` alone moves no bench, only LVS.
      - serious
      - The model bench prints its leakage parameter under a row of its own at 2 pA. A fault in the core patches the layout script and the schematic together and rebuilds the GDS in its build.
-     - The model's fault, with the model. The layout fault ``c0_plates_swapped`` of ``signoff/core.toml`` rebuilds the GDS.
+     - The ``model`` bench prints ``leak_pa`` under the row ``model_leakage`` (2 pA, 85 C) and under ``model_leakage_budget`` (0.5 pA). The fault ``tg_wells_at_vdd`` patches ``layout/core.py`` and ``circuits/core.spice`` and rebuilds the GDS. On the extracted core it moves the model's leakage to 1.15 pA at fast, 85 C, not the 3.4 pA worked out here, so it is a listed miss against the 2 pA row and is caught by the budget row (``tg_wells_at_vdd_budget``). The layout fault ``c0_plates_swapped`` of ``signoff/core.toml`` rebuilds the GDS as well.
    * - Q3
      - With C0 in the centre of the array, three or four p1 plates face it at about 1.5 fF an edge, and a TopMetal2 exit over p1 adds 2.9 fF. In the low range ``p1`` follows ``out``, so up to 8.8 fF acts as sum-to-out feedback and the ratio at fast falls below 7.92.
      - serious
@@ -177,7 +177,7 @@ The revised plan and the first cut were read again, with cases worked by hand fr
      - The model added the pedestal to a double-sampled read, where it cancels, giving 0.59 to 1.65 mV of model error.
      - serious
      - The pedestal is the step of a single-ended output and is never added to a double-sampled read.
-     - The agreement row at every corner, with the model.
+     - ``model`` prints ``err_mv``, the model's double-sampled read less the transistors', at every corner (row ``model_agreement``). The pedestal is printed beside it as ``pedestal_low_mv`` and ``q_ped_low_fc`` and is not part of the read. ``tests/test_model.py`` checks that a read does not move with the pedestal.
    * - Q5
      - Keeping the TGb well at ``vdd`` spends the high range's 0.5 pA leakage budget twice over with one device.
      - minor

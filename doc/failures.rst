@@ -92,3 +92,18 @@ Compiled sequencer written twice
 --------------------------------
 
 The crossings and the mismatch runs were started as two make processes at once, and both rebuilt ``build/sequencer.vvp`` into the same file. Icarus then refused the interleaved result ("Program not runnable, 50 errors"), and every wake and proof run started in that minute simulated no sequencer. The Makefile now writes the sequencer and the layout to a file of its own and renames it.
+
+Pedestal run of the model in the high range
+-------------------------------------------
+
+The model bench's pedestal run stalled in the high range at the fast corner: ngspice was still at about 8 us of a 12 us transient after four minutes, at the opening of the reset, while the same deck in the low range and at tt finished in seconds. Taking the range after the supplies had settled, instead of from the start, did not help. With ``abstol`` at 0.1 pA instead of 1 fA the run finishes, and a run with 1 fA and a 100 ns step limit gave the same step within 0.01% (0.23961 and 0.23963 mV at fast). The pedestal run now sets 0.1 pA. Its figure is a voltage step at ``vout``, not a picoampere current, so the coarser tolerance costs it nothing. The first run of the model bench also stopped on its own check that the beam lies inside the window, because the deck started the beam in the instant that the ADC strobe fell. The beam now starts 0.4 us after the strobe.
+
+Well slip that stays under the leakage row
+------------------------------------------
+
+The planted circuit fault puts the wells of the TG1 and TGa PMOS at ``vdd``, as the first cut of the core had them. The design review had worked out 3.4 pA at fast, 85 C for that slip, from the first cut's device sizes, and the fault was meant to take the model's leakage past the 2 pA row. With the current sizes (1.6 um) and the core extracted from the patched layout, the leakage reads 0.54 pA at tt, 0.43 pA at slow and 1.15 pA at fast, all at 85 C (``signoff sim signoff/core.toml core_leakage`` on a patched copy), so the 2 pA row stays met. The schematic of the same slip reads 2.20 pA at fast, because the extracted transistors are marked as post-layout and the kit's HV PMOS model then takes a gate overlap of 10.7 nm instead of 34.7 nm, with the same junction areas. A rerun of the extracted deck with the pre-layout flag gave 2.21 pA. The fault stays in the configuration against the 2 pA row as a listed miss in ``signoff/pending``, and a second entry with the same patch is aimed at the model's leakage budget of 0.5 pA, the share that the leakage budget gives TG1, TGa and the offset together.
+
+Stock flow on the sequencer
+---------------------------
+
+The first synthesis stopped in the SystemVerilog front end, because the flow's clock-gate module named its instance of the kit's clock-gating cell ``cell``, a keyword of the language. It is now ``lgcp``. The first timing session listed the first stages of the three input synchronisers as unconstrained: a ``set_max_delay -from`` on a port without an input delay does not reach OpenSTA's endpoints. The four asynchronous inputs now have an input delay of 0, so that each bound counts from the pin, and the timing session stops with an error unless ``check_setup`` is clean.

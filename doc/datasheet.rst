@@ -1,0 +1,230 @@
+wolframcup datasheet
+====================
+
+wolframcup is one channel of a dual-range gated charge integrator for a beam-current monitor. It reads a tungsten Faraday cup at picoampere level on IHP SG13G2. The detector current flows into a summing node (``iin``) held at the 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and all eight units integrate in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower with its bulk tied to its source drives the ADC sampling load. A beta-multiplier bias feeds the OTA and the follower. A 1.2 V sequencer, written in SystemVerilog for the kit's standard cells, drives every switch through level shifters and runs the window from the ``gate`` input. The analog path uses 3.3 V sg13_hv devices.
+
+A read is double-sampled. The ADC samples ``vout`` at the fall of ``sample`` and again at the fall of ``hold``, and the charge is the difference times the feedback capacitance over the follower's gain. Positive input current moves ``vout`` down.
+
+Block diagram
+-------------
+
+::
+
+                    vref 1.5 V ───────────────┬──────────────────┐
+                                              │ s3               │ s2
+    detector        sum ──TG1──m1──TG2── out  │   sum ──TGa──m2──TGb── p1
+    10 pF || 100 G   │     (reset T cell)     │       (range T cell)   │
+    iin ─────────────┤                                               7 x 1 pF
+                     ├── C0 1 pF ────────────────── out ─────────────┘
+                     └── (-) OTA (+) ── vref
+                             │
+                            out ── PMOS follower ── vout ── ADC sampling load
+    bias: beta multiplier + start-up ──> OTA, follower
+    clk, en, gate, range_hi ──> sequencer (1.2 V) ──> kit buffers ──> level shifters x5 ──> switches, pd
+
+The PMOS of TG1, TGa and TGb sit in n-wells tied to ``vref``, so their junctions at the summing node have no bias. s3 and s2 hold the midpoints of the two T cells at ``vref`` while the cells are open, so TG1 and TGa see only the OTA offset across them.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 68
+
+   * - Port
+     - Dir
+     - Level
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.3 V, 0
+     - analog supply
+   * - ``vddl``
+     - supply
+     - 1.2 V
+     - sequencer and kit buffers
+   * - ``vref``
+     - in
+     - 1.5 V
+     - reference of the summing node
+   * - ``iin``
+     - in
+     - 1.5 V
+     - summing node, detector input
+   * - ``vout``
+     - out
+     - 1.4 to 2.6 V
+     - follower output to the ADC
+   * - ``clk``
+     - in
+     - 1.2 V
+     - sequencer clock, 10 MHz
+   * - ``rst_n``
+     - in
+     - 1.2 V
+     - sequencer reset, asserted low, asynchronous assertion
+   * - ``en``
+     - in
+     - 1.2 V
+     - 1 wakes the channel, 0 powers it down after the current window
+   * - ``gate``
+     - in
+     - 1.2 V
+     - beam gate, synchronised. Its level starts a window and its fall ends it
+   * - ``range_hi``
+     - in
+     - 1.2 V
+     - 1 selects the high range, taken only while the reset is closed
+   * - ``sample``
+     - out
+     - 1.2 V
+     - 3-clock strobe after s3 closes. The ADC takes the first read at its fall
+   * - ``hold``
+     - out
+     - 1.2 V
+     - 4-clock strobe after the window. The ADC takes the last read at its fall
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - ``vdd``
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - ``vddl``
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - ``vref``
+     -
+     - 1.5
+     -
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - ``clk``
+     -
+     - 10
+     -
+     - MHz
+   * - detector capacitance at ``iin``, as in every bench
+     -
+     - 10
+     -
+     - pF
+   * - ADC sampling load on ``vout``: switch and capacitor
+     -
+     - 1 kOhm, 2 pF
+     -
+     -
+
+The corners of every figure below are tt (27 C, 3.3 V, ``vddl`` 1.2 V), slow (ss devices, -40 C, 3.0 V, ``vddl`` 1.08 V, resistors and capacitors at their worst case) and fast (ff devices, 85 C, 3.6 V, ``vddl`` 1.32 V, resistors and capacitors at their best case).
+
+.. include:: characteristics.rst
+
+Window timing
+-------------
+
+The sequencer counts clocks of ``clk``. ``en``, ``gate`` and ``range_hi`` pass through two-flop synchronisers, so each takes effect 2 to 3 clocks after it moves. The times below are in clocks from the input edge that starts them, as the sequencer's testbench (``seq_bench``) checks them at five phases of the input against the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 25 20
+
+   * - Event
+     - After
+     - Clocks
+   * - reset opens (TG1 and TG2 open)
+     - ``gate`` rises, reset closed for 16 clocks or more
+     - 2 to 3
+   * - s3 closes
+     - reset opens
+     - 1
+   * - ``sample`` rises
+     - s3 closes
+     - 1
+   * - ``sample`` falls, first read
+     - ``sample`` rises
+     - 3
+   * - ``sample`` falls
+     - ``gate`` rises
+     - 7 to 8
+   * - ``hold`` rises
+     - ``gate`` falls, or ``en`` falls in a window
+     - 2 to 3
+   * - ``hold`` falls, last read
+     - ``hold`` rises
+     - 4
+   * - s3 opens
+     - ``hold`` falls
+     - 1
+   * - reset closes
+     - s3 opens
+     - 1
+   * - earliest next opening of the reset
+     - reset closes, or the last range change
+     - 16
+
+::
+
+    clk      _‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾_‾
+    gate     ______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________________________
+    reset    ‾‾‾‾‾‾‾‾‾‾‾‾____________________________________________________‾‾‾‾‾‾‾‾
+    s3       ______________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________
+    sample   ________________‾‾‾‾‾‾__________________________________________________
+    hold     ____________________________________________________‾‾‾‾‾‾‾‾____________
+    beam     ________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____________________________
+
+The diagram is taken from an Icarus run of ``rtl/sequencer.sv``, one character to 50 ns, with ``gate`` rising 20 ns after a clock edge and falling 2 us later. ``reset`` high is the reset closed.
+
+The beam must start after ``sample`` falls, which is at most 8 clocks (800 ns) after ``gate`` rises when the reset has already been closed for 16 clocks. ``gate`` must therefore lead the beam by at least 8 clocks. Charge that arrives during ``hold`` is integrated too, since the channel has no input switch, so the beam should end before ``gate`` falls. A ``gate`` that rises while the reset is still counting, in WAKE or in the exit from HOLD, is held pending and served once the count allows it. A ``gate`` that falls while ``sample`` is high ends the window only after the strobe, so that every window has both reads.
+
+The range is taken only while the reset is closed, with s2 and the high-range switch one clock apart (break before make), and every change restarts the 16-clock reset count. ``range_hi`` moving during a window takes effect after that window.
+
+ADC load
+--------
+
+``vout`` is the source of a PMOS follower, about 0.78 V above ``out``. Its reset level is about 2.28 V, and a full-scale read takes it down by 1 V. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in under 100 ns at every corner (row ``adc_settling``), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator takes 200 to 300 ns to recover. That is why ``sample`` lasts 3 clocks and the beam must start after it.
+
+Power-down and wake
+-------------------
+
+With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``. When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
+
+Error model
+-----------
+
+The Python package ``model`` gives a read from parameters that its bench (``model``, a command bench of ``signoff/wolframcup.toml``) measures in block runs at each corner: the low- and high-range capacitance and the leakage into ``sum`` from the extracted core, the gain and offset of the OTA, the gain and offset of the follower, the pedestal of each range from the channel, and the output noise spectrum from ``.noise``. A double-sampled read of a charge Q over a window T is
+
+.. math::
+
+   V_{read} = G_{fol} \, \frac{Q + I_{leak} T}{C_f} \Big/ \left(1 + \frac{C_{in} + C_f}{A \, C_f}\right)
+
+with the leakage I_leak from the core's junctions less the OTA offset over the 100 GOhm of the detector, and C_in the detector's 10 pF with the core's capacitance at ``sum``. The pedestal is the step of a single-ended output and is never part of a read. The same bench runs one low-range window of 10 pA for 1 ms on the transistors, with the extracted core and bench-driven controls, and prints the model's read less the transistors' as ``err_mv`` (row ``model_agreement``). The records too long for CI, such as the read error from 1 pA to 10 nA in both ranges and against the window length from 10 us to 10 ms, are in ``doc/model_records.rst``.
+
+.. image:: read_error.png
+
+.. image:: noise_spectrum.png
+
+.. image:: pedestal_corners.png
+
+Layout of the core
+------------------
+
+.. image:: core_layout.png
+
+The switch-and-capacitor core is drawn by ``layout/core.py`` with the kit's PCells and measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, with C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on ``vss``. The seven high-range units share p1 on TopMetal1 and ``out`` on Metal5. A ``vss`` guard on TopMetal1 fences C0 from the p1 plates, and ``sum`` leaves on TopMetal1 between the guard and the spare dummy, so the parasitic from ``sum`` to ``out`` and p1 is 2.48 fF. The ten switch transistors stand in one row left of the array inside a substrate-tie ring. The core passes the kit's DRC and LVS, and every channel figure above comes from its extracted netlist. The OTA, bias, follower and level shifters are not drawn yet, so their figures come from their schematics. The sequencer has been placed and routed by the kit's stock flow for its timing rows only, and no layout of the whole channel exists.
