@@ -136,6 +136,10 @@ The corners of every figure below are tt (27 C, 3.3 V, ``vddl`` 1.2 V), slow (ss
 
 .. include:: characteristics.rst
 
+.. image:: proof.png
+
+The proof runs the sequencer inside ngspice from the bench clock, with 10 pA for 1 ms in each range, and reads both windows as the ADC would. The ADC sample sits a few millivolts above ``vout`` after each strobe, from the charge of its own switch, and the same step is in both samples of a read.
+
 Window timing
 -------------
 
@@ -198,12 +202,12 @@ The range is taken only while the reset is closed, with s2 and the high-range sw
 ADC load
 --------
 
-``vout`` is the source of a PMOS follower, about 0.78 V above ``out``. Its reset level is about 2.28 V, and a full-scale read takes it down by 1 V. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in under 100 ns at every corner (row ``adc_settling``), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator takes 200 to 300 ns to recover. That is why ``sample`` lasts 3 clocks and the beam must start after it.
+``vout`` is the source of a PMOS follower, 0.78 V above ``out`` at tt, and its reset level is 2.28 V (model parameters of the CI run of commit 4121b02, table above). A full-scale read takes it down by 1 V. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in 34 to 63 ns over the corners (row ``adc_settling``, schematic), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator took 200 ns at tt and 300 ns at slow to come back within 20 uV in a scratch bench (design failures, first read of a window). That is why ``sample`` lasts 3 clocks and the beam must start after it.
 
 Power-down and wake
 -------------------
 
-With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``. When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
+With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.85 to 1.11 us after ``en`` (rows ``wake_open`` and ``wake``, extracted core, CI run of commit 4121b02). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
 
 Error model
 -----------
@@ -227,4 +231,11 @@ Layout of the core
 
 .. image:: core_layout.png
 
-The switch-and-capacitor core is drawn by ``layout/core.py`` with the kit's PCells and measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, with C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on ``vss``. The seven high-range units share p1 on TopMetal1 and ``out`` on Metal5. A ``vss`` guard on TopMetal1 fences C0 from the p1 plates, and ``sum`` leaves on TopMetal1 between the guard and the spare dummy, so the parasitic from ``sum`` to ``out`` and p1 is 2.48 fF. The ten switch transistors stand in one row left of the array inside a substrate-tie ring. The core passes the kit's DRC and LVS, and every channel figure above comes from its extracted netlist. The OTA, bias, follower and level shifters are not drawn yet, so their figures come from their schematics. The sequencer has been placed and routed by the kit's stock flow for its timing rows only, and no layout of the whole channel exists.
+The switch-and-capacitor core is drawn by ``layout/core.py`` with the kit's PCells and measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, with C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on ``vss``. The seven high-range units share p1 on TopMetal1 and ``out`` on Metal5. A ``vss`` guard on TopMetal1 fences C0 from the p1 plates, and ``sum`` leaves on TopMetal1 between the guard and the spare dummy, so the parasitic from ``sum`` to ``out`` and p1 is 2.48 fF (row ``sum_coupling`` of ``signoff/core.toml``, extracted, CI run of commit 4121b02). The ten switch transistors stand in one row left of the array inside a substrate-tie ring. The core passes the kit's DRC and LVS, and every channel bench that contains it simulates its extracted netlist. The OTA, bias, follower and level shifters are not drawn yet, so their figures come from their schematics. The sequencer has been placed and routed by the kit's stock flow for its timing rows only, and no layout of the whole channel exists.
+
+Open items
+----------
+
+Every row of the specification is met at every corner in the CI run of commit 4121b02, and ``signoff/core.toml`` is signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
+
+The figures of the OTA, bias, follower and level shifters come from their schematics, since only the core is drawn. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

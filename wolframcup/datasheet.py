@@ -109,8 +109,7 @@ def page(values, sets, label):
         if name not in values:
             raise DatasheetError(f"the run has no values of row {name}")
         least, typical, greatest = spread(values[name]["values"])
-        corners = {where.split(",")[0].split()[0] for where, _ in values[name]["values"]}
-        if len(corners) == 1:
+        if len(values[name]["values"]) == 1:
             least = greatest = None
         row_lines.append((quantity, source, number(least), number(typical), number(greatest), values[name]["unit"]))
 
@@ -129,8 +128,8 @@ def page(values, sets, label):
         "-" * len(title),
         "",
         f"Every figure comes from {label}, at the corners tt, slow and fast, and at 85 C where the quantity names it. "
-        "Typ is the tt figure, and Min and Max are the least and greatest over the corners, or over the 30 "
-        "mismatch samples at tt where the row has them. Extracted core means a channel bench with the core as "
+        "Typ is the tt figure, and Min and Max are the least and greatest over the corners. Where the row has 30 "
+        "mismatch samples at tt, Min and Max are the mean less and plus 3 sigma, and Typ is the mean. Extracted core means a channel bench with the core as "
         "extracted from its layout and the other blocks as their schematics. Schematic means a bench of one "
         "block's schematic. A figure that was measured at tt only has no Min or Max.",
         "",

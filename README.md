@@ -2,7 +2,7 @@
 
 wolframcup is one channel of a dual-range gated charge integrator on IHP SG13G2 that reads a tungsten Faraday cup at picoampere level. The detector current flows into a summing node held at a 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and eight units in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower drives the ADC sampling load, a beta-multiplier bias feeds the OTA and the follower, and a 1.2 V SystemVerilog sequencer drives every switch through level shifters. The analog path uses 3.3 V sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C.
 
-This is release 0.2: the whole channel as hand-written transistor-level SPICE, with the switch-and-capacitor core drawn by a klayout.db script (`layout/core.py`), passed through the kit's DRC, Magic extraction and netgen LVS, and simulated as its extracted netlist in every bench of the channel that contains it. The Python error model, the sequencer's sign-off benches and flow, the datasheet and the last two planted faults come in the next release and are listed in `signoff/pending`.
+This is release 0.3. The whole channel is hand-written transistor-level SPICE, and the switch-and-capacitor core is drawn by a klayout.db script (`layout/core.py`), passed through the kit's DRC, Magic extraction and netgen LVS, and simulated as its extracted netlist in every bench of the channel that contains it. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                  vref 1.5 V ───────────────┬──────────────────┐
@@ -20,7 +20,7 @@ This is release 0.2: the whole channel as hand-written transistor-level SPICE, w
 
 ## Results
 
-Every figure below comes from the CI run of release 0.2 (`.ci/run` in a clean clone, which runs `signoff run` on `signoff/core.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The Core column says how the switch-and-capacitor core was simulated: as the netlist extracted from `build/layout/core.gds`, or not at all where the bench holds one block alone. The other blocks are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt. The same samples at slow and fast are under Mismatch below.
+Every figure below comes from the CI run of commit 4121b02 (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. `signoff/core.toml` ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with every row met and one planted fault entry open as a listed miss (Planted faults below). The Core column says how the switch-and-capacitor core was simulated: as the netlist extracted from `build/layout/core.gds`, or not at all where the bench holds other blocks alone. The other blocks are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
 
 | Row | Bench | Core | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,8 +37,15 @@ Every figure below comes from the CI run of release 0.2 (`.ci/run` in a clean cl
 | powerdown_current, 85 C (stretch) | supply | extracted | at most 0.5 uA | 0.0072 uA | 0.00090 uA | 0.048 uA | met |
 | phase_margin, worst integrator loop | loop | extracted | at least 60 deg | 75.4 deg | 75.1 deg | 74.5 deg | met |
 | bias_startup | startup | none | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| model_agreement | model | | within 0.5 mV | | | | not built (pending) |
-| sequencer_bench, _reset, _route, _setup, _hold | sequencer benches and flow | | | | | | not built (pending) |
+| model_agreement: model less transistors, 10 pA for 1 ms, low range | model | extracted | within 0.5 mV | -0.033 mV | -0.024 mV | -0.033 mV | met |
+| sequencer_bench: failed checks | seq_bench (Icarus) | none | 0 | 0 | | | met |
+| sequencer_reset: unknown outputs after `rst_n` | seq_reset (Icarus) | none | 0 | 0 | | | met |
+| sequencer_route: violations after detailed routing | seq_flow | none | 0 | 0 | | | met |
+| sequencer_setup: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 8.20 ns | | | met |
+| sequencer_hold: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 0.198 ns | | | met |
+| model_leakage (project): the model's leakage, low range, 85 C | model | extracted | within 2 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
+| model_leakage_high (project): the same, high range | model | extracted | within 2 pA | -0.054 pA | -0.057 pA | -0.042 pA | met |
+| model_leakage_budget (project): the model's leakage, low range, 85 C | model | extracted | within 0.5 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
 | leakage_high (project): high range, 85 C | leakage | extracted | within 2 pA | -0.033 pA | -0.085 pA | -0.020 pA | met |
 | boost_phase_margin (project): worst gain-boost loop | loop | extracted | at least 60 deg | 79.6 deg | 79.2 deg | 79.8 deg | met |
 | wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | extracted | at most 2 us | 1.501 us | 1.501 us | 1.501 us | met |
@@ -51,11 +58,39 @@ Every figure below comes from the CI run of release 0.2 (`.ci/run` in a clean cl
 | short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | extracted | 95 to 105 fC at tt | 99.61 fC | | | met |
 | regate_residual (project): 8 pC then a 16-clock reset | regate | extracted | within 1 mV | -0.0000014 mV | -0.0000022 mV | -0.000016 mV | met |
 
-The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. Every row of the specification that is built is met at every corner. The model and the sequencer's rows are open until the next release.
+The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows of the channel and the core differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. The model's leakage is the core's current into `sum` with `out` at the reset level, less the OTA offset over the detector's 100 GOhm. Every row of the specification is met at every corner.
+
+## Error model
+
+`model/` is a Python package (numpy, scipy) whose functions follow the equations of a read. A double-sampled read of a charge Q over a window T is G_fol (Q + I_leak T) / C_f / (1 + (C_in + C_f) / (A C_f)), with the feedback capacitance C_f, the leakage I_leak, the OTA gain A and the follower gain G_fol measured at the corner, and C_in the detector's 10 pF with the core's own capacitance at `sum`. The reset pedestal is the step of a single-ended output and is never added to a read, where it cancels. The output noise is the `.noise` spectrum at `vout`, integrated from 1 kHz to 10 MHz.
+
+The `model` bench of `signoff/wolframcup.toml` is one command (`python3 -m model.bench`) that lists the channel's blocks in `cell` and simulates them through signoff's header and netlist at each corner: the extracted core alone (capacitance of each range, capacitance at `sum`, leakage of each range), the OTA on its own bias (gain and offset at the reset level), the follower on its own bias (gain and offset), the channel's pedestal in each range, and the channel's `.noise` spectrum. Beside them it runs one low-range window of 10 pA for 1 ms on the transistors, with the extracted core and controls from bench sources, and reads it through the ADC load as the proof does. It prints the model's read less the transistors' as `err_mv`, and the model's leakage, which the rows `model_leakage` and `model_leakage_budget` judge again at 85 C, because the agreement row cannot see a fault that moves the model and the transistors together. Each run writes its parameters to `parameters.json` in its run folder. The slow run took 1.2 minutes with five other model runs sharing the cores, and the bench has 5 minutes.
+
+| Parameter (CI run of 4121b02, block runs) | tt 27 C | slow -40 C | fast 85 C |
+|---|---|---|---|
+| low-range capacitance | 1.0066 pF | 1.1064 pF | 0.9068 pF |
+| high-range capacitance | 8.067 pF | 8.865 pF | 7.269 pF |
+| OTA gain at the reset level | 110.4 dB | 111.1 dB | 110.4 dB |
+| follower gain | 0.9989 | 0.9990 | 0.9988 |
+| pedestal at `vout`, low range | 1.185 mV (-1.19 fC) | 0.578 mV (-0.64 fC) | 1.916 mV (-1.74 fC) |
+| model read of 10 pA for 1 ms, low range | 9.919 mV | 9.027 mV | 11.008 mV |
+| transistor read of the same window | 9.952 mV | 9.052 mV | 11.041 mV |
+
+The model reads 0.3% low at every corner. That is 0.03 mV against the row's 0.5 mV, and its source was not looked into further. `make records RUN=... LABEL=...` turns the parameters of one run into [doc/model_records.rst](doc/model_records.rst): the read error from 1 pA to 10 nA in both ranges, the error against the window length from 10 us to 10 ms, the noise and the pedestal per range at each corner, each labelled as a model figure. The committed page and plots come from the CI run of 4121b02.
+
+## Sequencer
+
+`rtl/sequencer.sv` is synthesisable SystemVerilog. Its clock gate is a module of its own (`rtl/clock_gate.sv`, a latch and an AND for simulation), which the flow replaces with the kit's clock-gating cell sg13g2_lgcp_1.
+
+- `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
+- `seq_reset` (`benches/seq_reset.sv`, Icarus) asserts `rst_n` in 300 seeded trials with the inputs at random levels, from power-up in the first, and counts unknown outputs from then on. It sampled 623,056 outputs with no unknown.
+- `seq_flow` (`python3 -m wolframcup.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
+
+The proof and wake decks still simulate the RTL through d_cosim, not the routed netlist.
 
 ## Schematic and extracted core
 
-The main figures with the core as its schematic and as its extracted layout, from `make compare` (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C.
+The main figures with the core as its schematic and as its extracted layout, from `make compare` in release 0.2, whose circuits this release leaves as they were (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C.
 
 | Figure | Bench | tt, schematic | tt, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|
@@ -74,7 +109,7 @@ The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 
 
 ## Mismatch at slow and fast
 
-`make mismatch` runs four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core). Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
+In release 0.2, `make mismatch` ran four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core). This release did not run it again. Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
 
 | Figure | Bench | Limit | slow | fast |
 |---|---|---|---|---|
@@ -85,7 +120,7 @@ The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 
 
 ## Crossings
 
-`make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run.
+In release 0.2, `make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run. The model bench and the sequencer's benches were not run at the crossings.
 
 ## Drawn core
 
@@ -106,11 +141,16 @@ The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um
 
 Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
-| Fault | Configuration | Patch | Must fail | Result |
+| Fault | Configuration | Patch | Must fail | Result in the CI run of 4121b02 |
 |---|---|---|---|---|
-| C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught in the CI run |
-| gain-boost compensation left out | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` | row `boost_phase_margin` | caught in the CI run |
-| noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught in the CI run |
+| C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught |
+| gain-boost compensation left out | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` | row `boost_phase_margin` | caught, 42.1 to 43.8 deg |
+| noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught |
+| s3 closing in the clock where the reset opens | `signoff/wolframcup.toml` | `tests/faults/overlap_s3.patch` | row `sequencer_bench` | caught, 1436 failed checks |
+| wells of the TG1 and TGa PMOS at `vdd`, in the schematic and the layout script | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage` (2 pA) | not caught, listed miss: the model's leakage reads 0.43 to 1.15 pA |
+| the same patch | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage_budget` (0.5 pA) | caught at tt and fast, 0.54 and 1.15 pA |
+
+The well fault was meant to take the model's leakage past the specification's 2 pA, as the design review had worked out (3.4 pA at fast, 85 C, from the sizes of the first cut). On the extracted core it reaches 1.15 pA at fast, 85 C, and the schematic of the same slip reads 2.2 pA, because the kit's HV PMOS model takes a shorter gate overlap for post-layout devices. The entry against the 2 pA row stays in the configuration and in `signoff/pending` as a listed miss, and a second entry with the same patch fails the model's leakage budget of 0.5 pA. With the patch the agreement row stays met (-0.026 mV at fast, in `signoff sim signoff/wolframcup.toml model --corner fast` on a patched copy), which shows why the model's leakage needs a row of its own. [doc/failures.rst](doc/failures.rst) has the details.
 
 ## Running
 
@@ -118,13 +158,13 @@ The main job is the proof at the typical corner, which runs the sequencer in ngs
 
     make proof
 
-The tests are the unit tests of the measurement code and the sequencer, the kit-rule measurement of the drawn core, then the whole sign-off on every configuration in `signoff/`:
+The tests are the unit tests of the measurement code, the model, the sequencer benches' wrapper and the flow's report reading, the kit-rule measurement of the drawn core, then the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing, builds the sequencer and the layout and runs `make test`. The CI run of release 0.2 took 1075 s on 8 cores, most of it the proof at the slow corner (17.2 minutes in that run).
+`.ci/run` installs what is missing, builds the sequencer and the layout and runs `make test`. The CI run of 4121b02 took 1218 s on 8 cores, most of it the proof at the slow corner.
 
-Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot.
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
 ## Tools
 
@@ -137,7 +177,8 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the sequencer, in its testbench and inside ngspice through d_cosim |
 | KLayout 0.30 | `klayout` runs the layout script with the kit's PCells; the Python module `klayout` reads layouts in the kit-rule measurement |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | device models, PCells, DRC and LVS rules, and the 1.2 V standard cells |
-| Python 3 with numpy and pytest | the measurement code and the tests |
+| Yosys with read_slang, OpenROAD, and OpenROAD-flow-scripts at `$FLOW_HOME` with platform ihp-sg13g2 | the sequencer's stock flow |
+| Python 3 with numpy, scipy, matplotlib and pytest | the measurement code, the model, the plots and the tests |
 
 ## Files
 
@@ -145,13 +186,15 @@ The project needs these tools on the machine:
 |---|---|
 | `circuits/` | one subcircuit a block: `core`, `ota`, `bias`, `lshift`, `follower`, and the analog top `channel` |
 | `layout/` | the layout script of the core and its plot |
-| `rtl/` | the sequencer and the wrapper that d_cosim loads |
-| `benches/` | one ngspice deck a bench, with the shared detector and ADC fixture |
-| `wolframcup/` | the measurement code that turns the decks' waveforms into figures, the kit-rule measurement and the coupling figure |
+| `rtl/` | the sequencer, its clock gate and the wrapper that d_cosim loads |
+| `flow/` | the sequencer's flow configuration, constraints, the clock gate on the kit's cell and the timing session |
+| `model/` | the error model, its bench and block decks, and the records |
+| `benches/` | one ngspice deck a bench, with the shared detector and ADC fixture, and the sequencer's two Icarus benches |
+| `wolframcup/` | the measurement code that turns the decks' waveforms into figures, the kit-rule measurement, the coupling figure, the sequencer benches' wrapper, the flow script and the datasheet's generators |
 | `signoff/` | the sign-off configurations of the channel and the core, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | configurations for the runs outside CI, and the writer of the crossings page |
-| `tests/` | unit tests, the sequencer testbench, test layouts and netlists in `tests/cases/`, and the planted test bugs |
-| `doc/` | the design review, the design failures, the crossings and the layout plot |
+| `tests/` | unit tests, test layouts, netlists and reports in `tests/cases/`, and the planted test bugs |
+| `doc/` | the datasheet with its generated table and plots, the model records, the design review, the design failures, the crossings and the layout plot |
 
 ## Interface
 
