@@ -43,6 +43,8 @@ def main():
         parameters = block_parameters(folder, text, corner, temp)
     except BaseException:
         window_run.kill()
+        window_run.wait()
+        window_run.log_file.close()
         raise
     params.save(parameters, folder / "parameters.json")
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from wolframcup import measure
 from wolframcup.measure import MeasureError, column, read_table
-from wolframcup.post import read_scalars
+from wolframcup.post import integrating_point, read_scalars
 
 RESET_LEVEL = 1.5
 # out's span for the gain figures: the first 15 mV below the reset level, where a 10 fC read lies
@@ -87,12 +87,7 @@ def pedestal(folder):
 
 def noise(folder):
     op = read_scalars(folder / "noise_op.txt")
-    integrating = (
-        100e-6 < op["i_supply"] < 600e-6
-        and abs(op["v_out"] - op["v_ref"]) < 0.05
-        and op["v_ref"] + 0.4 < op["v_vout"] < op["v_dd"] - 0.1
-    )
-    if not integrating:
+    if not integrating_point(op):
         raise MeasureError(f"the noise run is not at the integrating operating point: {dict(op)}")
     table = read_table(folder / "noise.txt")
     frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")

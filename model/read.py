@@ -55,6 +55,9 @@ class Parameters:
         core = self.leak_core_high if high else self.leak_core_low
         return core - self.ota_offset / DETECTOR_RESISTANCE
 
+    def pedestal(self, high):
+        return self.pedestal_high if high else self.pedestal_low
+
     def input_capacitance(self):
         return DETECTOR_CAPACITANCE + self.c_sum
 
@@ -85,9 +88,8 @@ def read(charge, window, params, high=False):
 
 def single_ended(charge, window, params, high=False, reset_level=1.5):
     """vout at the end of a window, pedestal included, from out at the reset level"""
-    pedestal = params.pedestal_high if high else params.pedestal_low
     out = reset_level + params.ota_offset - out_step(charge, window, params, high)
-    return out + params.follower_offset + pedestal
+    return out + params.follower_offset + params.pedestal(high)
 
 
 def charge_from_read(volts, params, high=False):
@@ -96,8 +98,7 @@ def charge_from_read(volts, params, high=False):
 
 
 def pedestal_charge(params, high=False):
-    pedestal = params.pedestal_high if high else params.pedestal_low
-    return -pedestal / params.follower_gain * params.feedback(high)
+    return -params.pedestal(high) / params.follower_gain * params.feedback(high)
 
 
 def output_noise(params, band=NOISE_BAND):

@@ -27,6 +27,13 @@ def read_error(current, window, parameters, high):
     return read.charge_from_read(read.read(charge, window, parameters, high), parameters, high) - charge
 
 
+def error_at(current, parameters, high):
+    """window, error in C and error in % of the charge for one current"""
+    window = window_for(current, parameters, high)
+    error = read_error(current, window, parameters, high)
+    return window, error, error / (current * window) * 100
+
+
 def load_run(run):
     """parameter sets of a run folder by corner and temperature"""
     files = sorted(Path(run).glob("spec/model/*/parameters.json"))
@@ -57,9 +64,8 @@ def current_rows(sets, high):
     for current in CURRENTS:
         row = [f"{current * 1e12:g}"]
         for name in sets:
-            window = window_for(current, sets[name], high)
-            error = read_error(current, window, sets[name], high)
-            row.append(f"{window * 1e6:.4g} / {error * 1e15:+.3g} / {error / (current * window) * 100:+.3f}")
+            window, error, percent = error_at(current, sets[name], high)
+            row.append(f"{window * 1e6:.4g} / {error * 1e15:+.3g} / {percent:+.3f}")
         rows.append(row)
     return rows
 
@@ -140,7 +146,7 @@ def plots(sets, label, folder):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     for axis, high, heading in ((axes[0], False, "low range"), (axes[1], True, "high range")):
         for name, p in sets.items():
-            errors = [read_error(i, window_for(i, p, high), p, high) / (i * window_for(i, p, high)) * 100 for i in CURRENTS]
+            errors = [error_at(current, p, high)[2] for current in CURRENTS]
             axis.semilogx(CURRENTS * 1e12, errors, marker=".", label=name)
         axis.set_title(heading, fontsize=9)
         axis.set_xlabel("input current, pA")

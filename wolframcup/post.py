@@ -116,6 +116,15 @@ def ratio(folder):
     }
 
 
+def integrating_point(op):
+    """the channel's operating point is the integrating one, not power-down or a rail"""
+    return (
+        100e-6 < op["i_supply"] < 600e-6
+        and abs(op["v_out"] - op["v_ref"]) < 0.05
+        and op["v_ref"] + 0.4 < op["v_vout"] < op["v_dd"] - 0.1
+    )
+
+
 def noise(folder):
     op = read_scalars(folder / "noise_op.txt")
     total = read_scalars(folder / "noise_total.txt")
@@ -124,11 +133,7 @@ def noise(folder):
         "op_out_v": op["v_out"],
         "op_vout_v": op["v_vout"],
     }
-    integrating = (
-        100e-6 < op["i_supply"] < 600e-6
-        and abs(op["v_out"] - op["v_ref"]) < 0.05
-        and op["v_ref"] + 0.4 < op["v_vout"] < op["v_dd"] - 0.1
-    )
+    integrating = integrating_point(op)
     figures["op_integrating"] = 1 if integrating else 0
     # a powered-down or saturated channel gives no noise figure at all
     if integrating:
