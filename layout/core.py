@@ -1,65 +1,17 @@
 import os
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import CONT, GATPOLY, NWELL, THICKOX, VIAS, Drawing  # noqa: E402
+from kit import METAL1 as M1, METAL2 as M2, METAL3 as M3, METAL4 as M4, METAL5 as M5, TOPMETAL1 as TM1  # noqa: E402
+
 output = globals().get("output", "build/layout/core.gds")
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-
-
-def layer(number, datatype=0):
-    return layout.layer(number, datatype)
-
-
-ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX = layer(1), layer(5), layer(6), layer(14), layer(31), layer(44)
-METALS = [layer(8), layer(10), layer(30), layer(50), layer(67), layer(126)]
-VIAS = [layer(19), layer(29), layer(49), layer(66), layer(125)]
-M1, M2, M3, M4, M5, TM1 = METALS
-LABEL_DATATYPE = 25
-
-# pads around a via, per metal from Metal1 to TopMetal1
-PAD = [0.4, 0.4, 0.4, 0.4, 1.0, 1.7]
-VIA_SIZE = [0.19, 0.19, 0.19, 0.19, 0.42]
-
-
-def box(target, x1, y1, x2, y2):
-    top.shapes(target).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(target, x, y, size):
-    box(target, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, lower, upper):
-    for level in range(lower, upper + 1):
-        square(METALS[level], x, y, PAD[level])
-    for level in range(lower, upper):
-        square(VIAS[level], x, y, VIA_SIZE[level])
-
-
-def label(text, metal, x, y):
-    info = layout.get_info(metal)
-    top.shapes(layout.layer(info.layer, LABEL_DATATYPE)).insert(db.DText(text, x, y))
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"the kit's PCell {name} did not load; is KLAYOUT_PATH set to the kit's libs.tech/klayout?")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
-
-
-def check_transistor(cell, width, length):
-    # IHP's PCells draw broken devices silently, so measure what was drawn
-    gate = db.Region(cell.begin_shapes_rec(GATPOLY)) & db.Region(cell.begin_shapes_rec(ACTIV))
-    contacts = db.Region(cell.begin_shapes_rec(CONT))
-    drawn = gate.bbox().to_dtype(layout.dbu)
-    if abs(drawn.width() - length) > 1e-6 or abs(drawn.height() - width) > 1e-6 or contacts.count() < 2:
-        raise SystemExit(f"{cell.name}: drew W={drawn.height():.3f} L={drawn.width():.3f} with {contacts.count()} contacts, "
-                         f"asked W={width} L={length}")
+drawing = Drawing("core")
+layout, top = drawing.layout, drawing.top
+box, square, stack, label, place = drawing.box, drawing.square, drawing.stack, drawing.label, drawing.place
 
 
 # capacitor array
@@ -156,8 +108,7 @@ taps = {net: [] for net in track_y}
 for slot, (kind, width, length, source, drain, gate, well) in enumerate(devices):
     slot_x = ROW_X + slot * SLOT
     x = slot_x + 3.0
-    cell = place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, ROW_Y)
-    check_transistor(cell, width, length)
+    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, ROW_Y)
     pmos = kind == "pmosHV"
     gate_x = x + (0.54 if pmos else 0.565)
 
@@ -204,7 +155,7 @@ place("ptap1", {"w": "1u", "l": f"{height:.2f}u"}, ring_left, ring_bottom + 1.0)
 place("ptap1", {"w": "1u", "l": f"{height:.2f}u"}, ring_right - 1.0, ring_bottom + 1.0)
 inner = db.DBox(ring_left + 0.92, ring_bottom + 0.92, ring_right - 0.92, ring_top - 0.92)
 outer = db.DBox(ring_left + 0.08, ring_bottom + 0.08, ring_right - 0.08, ring_top - 0.08)
-top.shapes(M1).insert(db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu)))
+top.shapes(drawing.layer(M1)).insert(db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu)))
 label("vss", M1, ring_left + 0.5, ROW_Y)
 
 # vss from the dummy ring down to the substrate ring
@@ -233,5 +184,4 @@ box(TM1, c0_low, c0_high - 0.5, c0_low + 4.0, sum_high)
 stack(reach["sum"], track_y["sum"], 2, 5)
 label("sum", TM1, -2.0, (sum_low + sum_high) / 2)
 
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+drawing.write(output)
