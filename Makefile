@@ -2,17 +2,22 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout test proof crossings mismatch compare records clean
 
-all: build/sequencer.vvp build/layout/core.gds
+# drawn leaves, each with the configuration that judges it alone
+LAYOUT_CELLS := core ota_core gain_boost follower
+config_of = $(if $(filter ota_core gain_boost,$(1)),signoff/ota.toml,signoff/$(1).toml)
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+all: build/sequencer.vvp $(LAYOUTS)
 
 build/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s sequencer_cosim -o $@.$$$$ $^ && mv $@.$$$$ $@
 
-layout: build/layout/core.gds
+layout: $(LAYOUTS)
 
-build/layout/core.gds: layout/core.py
+build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@.$$$$.gds -r layout/core.py && mv $@.$$$$.gds $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@.$$$$.gds -r $< && mv $@.$$$$.gds $@
 
 # committed plot of the drawn core
 doc/core_layout.png: build/layout/core.gds layout/plot.py
@@ -45,7 +50,7 @@ crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 	python3 crossings/table.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: build/sequencer.vvp build/layout/core.gds
+build/crossings/%.log: build/sequencer.vvp $(LAYOUTS)
 	$(call record,crossings/wolframcup.toml,--samples 0)
 
 # 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
@@ -55,7 +60,7 @@ MISMATCH_LOGS := $(foreach bench,$(MISMATCH_BENCHES),$(foreach corner,slow fast,
 mismatch: $(MISMATCH_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/mismatch/%.log: build/sequencer.vvp build/layout/core.gds
+build/mismatch/%.log: build/sequencer.vvp $(LAYOUTS)
 	$(call record,mismatch/wolframcup.toml,)
 
 # the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
@@ -65,7 +70,7 @@ COMPARE_LOGS := $(foreach bench,$(COMPARE_BENCHES),$(foreach corner,tt fast,$(fo
 compare: $(COMPARE_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/compare/%.log: build/sequencer.vvp build/layout/core.gds
+build/compare/%.log: build/sequencer.vvp $(LAYOUTS)
 	$(call record,signoff/wolframcup.toml,--samples 0 $(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic))
 
 # model records and datasheet plots from one sign-off run of signoff/wolframcup.toml, outside CI
@@ -79,7 +84,7 @@ records:
 
 test: all
 	python3 -m pytest -q tests
-	python3 -m wolframcup.kit_rules build/layout/core.gds core --check
+	for cell in $(LAYOUT_CELLS); do python3 -m wolframcup.kit_rules build/layout/$$cell.gds $$cell --check || exit 1; done
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -1,5 +1,7 @@
 wolframcup loop gains: the integrator broken at the summing node, each gain boost at its output
 .include circuits/core.spice
+.include circuits/ota_core.spice
+.include circuits/gain_boost.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
 .include circuits/follower.spice
@@ -48,6 +50,7 @@ vimirror iinj_mirror 0 dc 0 ac 0
 emirror probe_mirror vgm vinj_mirror 0 1
 vprobe_mirror vgm_gate probe_mirror 0
 gmirror 0 vgm_gate iinj_mirror 0 1
+xwires fm fo vgm_gate vgo_gate yn 0 ota_wires
 xbias ib_ota ib_fol pd_h pd_hb vdd 0 bias
 xfol out vout ib_fol pd_h pd_hb vdd 0 follower
 cload vout 0 2p

@@ -1,5 +1,7 @@
 wolframcup output noise, low range integrating
 .include circuits/core.spice
+.include circuits/ota_core.spice
+.include circuits/gain_boost.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
 .include circuits/lshift.spice

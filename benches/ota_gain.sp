@@ -1,4 +1,6 @@
 ota open-loop gain against output voltage
+.include circuits/ota_core.spice
+.include circuits/gain_boost.spice
 .include circuits/ota.spice
 
 * supplies and reference

@@ -1,5 +1,7 @@
 wolframcup proof, 10 pA for 1 ms read in both ranges
 .include circuits/core.spice
+.include circuits/ota_core.spice
+.include circuits/gain_boost.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
 .include circuits/lshift.spice

@@ -1,5 +1,7 @@
 wolframcup short window, 10 nA for 10 us starting at the latest time after gate
 .include circuits/core.spice
+.include circuits/ota_core.spice
+.include circuits/gain_boost.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
 .include circuits/lshift.spice

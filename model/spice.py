@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
+# levels above the listed leaf cells, and the channel with its bench fixture
+PARENT_LEVEL = ("circuits/ota.spice",)
 CHANNEL_LEVEL = ("circuits/channel.spice", "benches/fixture.inc")
 
 # ngspice prints these for a run that did not finish or whose results are void
@@ -26,6 +28,7 @@ def spiceinit(pdk_root):
 
 def deck(name, title, header, netlist, params=None, channel=False):
     lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in PARENT_LEVEL]
     if channel:
         lines += [f".include {ROOT / path}" for path in CHANNEL_LEVEL]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]

@@ -289,6 +289,7 @@ def test_deck_carries_the_netlist_under_test(tmp_path):
     assert lines[0] == "title"
     assert ".include /x/header.spice" in lines and ".include /x/cells.spice" in lines
     assert f".include {ROOT / 'circuits/channel.spice'}" in lines
+    assert f".include {ROOT / 'circuits/ota.spice'}" in lines
     assert ".param high=1" in lines
     assert lines[-1] == ".end"
 

@@ -1,0 +1,57 @@
+.subckt ota_core inp inn out ib pd pdb vdd vss fm fo vgm vgo yn
+
+* reference diode and tail
+* 1 uA/sq keeps the mirrors in strong inversion
+xref ib ib vdd vdd sg13_hv_pmos w=10u l=2u
+* 80 uA, set by the reset-loop phase margin at the fast corner, 0.7 V of headroom at slow
+xtail tail ib vdd vdd sg13_hv_pmos w=80u l=2u ng=4
+
+* input pair
+* own n-well tied to the common source
+* weak inversion, 500 um2 a side for flicker, wider only loads the fold nodes
+xin1 fo inn tail tail sg13_hv_pmos w=500u l=1u ng=10
+xin2 fm inp tail tail sg13_hv_pmos w=500u l=1u ng=10
+
+* folding sinks
+* 65 uA each at tt, long for flicker and output resistance, vdsat 0.17 V at tt and 0.20 V at fast
+xsink1 fm nb vss vss sg13_hv_nmos w=250u l=4u ng=10
+xsink2 fo nb vss vss sg13_hv_nmos w=250u l=4u ng=10
+
+* nmos cascodes, 24 uA near weak inversion for the lowest vdsat
+xcasn1 a vgm fm vss sg13_hv_nmos w=50u l=1u ng=5
+xcasn2 out vgo fo vss sg13_hv_nmos w=50u l=1u ng=5
+
+* pmos cascode mirror, strong inversion for low noise, plenty of room below vdd
+xcasp1 a vcp b vdd sg13_hv_pmos w=20u l=2u
+xcasp2 out vcp c vdd sg13_hv_pmos w=20u l=2u
+xtop1 b a vdd vdd sg13_hv_pmos w=13u l=2u
+xtop2 c a vdd vdd sg13_hv_pmos w=13u l=2u
+
+* sink bias, cascoded so the reference sees the fold-node v_ds
+xbn1 nb ib vdd vdd sg13_hv_pmos w=10u l=2u
+xbn2 nb vcn xb vss sg13_hv_nmos w=25u l=1u ng=2
+xbn3 xb nb vss vss sg13_hv_nmos w=40u l=4u ng=2
+
+* fold level
+* xcn3 runs in triode under a cascode replica, so yn follows the sink vdsat over corner.
+* its width sets the margin, 2.6u leaves 5 mV above the sink vdsat at slow and 15 mV at fast.
+xcn1 vcn ib vdd vdd sg13_hv_pmos w=5u l=2u
+xcn2 vcn vcn yn vss sg13_hv_nmos w=12.5u l=1u
+xcn3 yn vcn vss vss sg13_hv_nmos w=2.6u l=2u
+
+* pmos cascode bias, same scheme, 0.45 V across xtop at slow and 0.77 V at fast
+xcp1 zp nb vss vss sg13_hv_nmos w=20u l=4u
+xcp2 vcp vcn zp vss sg13_hv_nmos w=12.5u l=1u
+xcp3 yp vcp vdd vdd sg13_hv_pmos w=1u l=4u
+xcp4 vcp vcp yp vdd sg13_hv_pmos w=5u l=2u
+
+* power-down
+xpd1 ib pdb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpd2 a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpd3 vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpd4 nb pd vss vss sg13_hv_nmos w=1u l=0.45u
+xpd5 vcn pd vss vss sg13_hv_nmos w=1u l=0.45u
+
+* output clamp to vref while powered down
+xclamp out pd inp vss sg13_hv_nmos w=1u l=0.45u
+.ends ota_core
