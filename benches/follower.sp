@@ -1,11 +1,10 @@
 follower settling into the adc sampling load, gain and linearity
 
 .include circuits/follower.spice
+.include circuits/bias.spice
 
 .options reltol=1e-6 vntol=1e-8 abstol=1e-14
 
-* bias output at each corner (startup bench): 7.6 uA slow, 10.2 uA typical, 13.7 uA fast
-.param ibias={vdd < 3.15 ? 7.6u : (vdd > 3.45 ? 13.7u : 10.2u)}
 .param edge=1n
 
 * strobes
@@ -21,13 +20,18 @@ vdd vdd 0 dc {vdd}
 vin in_src 0 dc 1.0 ac 1 pwl(0 1.55 1.15u 1.55 1.2u 0.4)
 rin in_src in 1k
 
-* bias sink through its output resistance
-iib ib_src 0 dc {ibias}
-rib ib ib_src 10k
-
 * power-down inactive
 vpd pd 0 dc 0
 vpdb pdb 0 dc {vdd}
+
+* bias from the channel's own generator
+* It has a supply of its own so that i(vdd) stays the follower's current, and vib reads what it sinks.
+vbias vddb 0 dc {vdd}
+xbias vddb ib_src pd pdb vddb 0 bias
+vib ib ib_src 0
+
+* route from the bias cell, as estimated in the channel
+xwib ib 0 cparasitic c=20f
 
 xdut in out ib pd pdb vdd 0 follower
 
@@ -56,7 +60,6 @@ rspb spb_src spb 500
 rpn pn_src pn 500
 rppb ppb_src ppb 500
 
-.csparam ibias_c={ibias}
 .csparam vdd_c={vdd}
 
 .control
@@ -71,7 +74,7 @@ wrdata follower_gain.txt v(out)
 dc vin 0.5 1.5 0.01
 wrdata follower_line.txt v(out)
 
-* output noise, 1 kHz to 10 MHz, bias current noiseless
+* output noise, 1 kHz to 10 MHz, the bias cell's own noise included
 alter vin dc = 1.0
 noise v(out) vin dec 20 1k 10Meg
 let vn = onoise_total*1e3
@@ -86,7 +89,9 @@ set out_hi = $&out_hi
 set pre_a = $&pre_a
 let headroom = vdd_c - out_hi
 echo "headroom_v = $&headroom"
-let i_fol = (-i(vdd) - ibias_c)*1e6
+let i_bias = i(vib)*1e6
+echo "i_bias_ua = $&i_bias"
+let i_fol = (-i(vdd) - i(vib))*1e6
 echo "i_fol_ua = $&i_fol"
 alter vin dc = 0.4
 op

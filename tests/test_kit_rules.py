@@ -247,6 +247,9 @@ def test_command_line(tmp_path):
         ((tie(0, 0), {kit_rules.ACTIV: [(4, 0, 6, 2)]}, facing(kit_rules.METAL3, 0.5, 0.2, 5, x=20)), 1),
         ((tie(0, 0), {kit_rules.ACTIV: [(4, 0, 6, 2)]}), 1),
         ((facing(kit_rules.METAL1, 0.5, 0.3, 5, x=20),), 1),
+        # pmos only: no N+ outside a well, so only the spacing is judged
+        (({kit_rules.ACTIV: [(4, 0, 6, 2)], kit_rules.NWELL: [(3, -1, 7, 3)]}, facing(kit_rules.METAL1, 0.5, 0.3, 5, x=20)), 0),
+        (({kit_rules.ACTIV: [(4, 0, 6, 2)], kit_rules.NWELL: [(3, -1, 7, 3)]}, facing(kit_rules.METAL1, 0.5, 0.2, 5, x=20)), 1),
     ],
 )
 def test_check(tmp_path, capsys, groups, code):

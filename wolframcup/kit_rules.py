@@ -181,6 +181,7 @@ def measure(path, cell_name=None):
 
     distance, worst, areas = lu_b_distance(layout, cell)
     figures["lu_b_areas"] = areas
+    figures["activ_areas"] = region(layout, cell, ACTIV).merged().count()
     if distance is None:
         notes.append("LU.b: no N+ Activ outside an n-well")
     else:
@@ -208,7 +209,9 @@ def measure(path, cell_name=None):
 
 def violations(figures):
     failures = []
-    if "lu_b_max_um" not in figures:
+    if figures.get("lu_b_areas") == 0 and figures.get("activ_areas", 0) > 0:
+        pass  # every Activ lies in a well or is a tie, so LU.b has nothing to judge
+    elif "lu_b_max_um" not in figures:
         failures.append("LU.b not measured")
     elif figures["lu_b_max_um"] > LU_B_LIMIT_UM:
         failures.append(f"LU.b: N+ {figures['lu_b_max_um']:.3f} um from a tie, over {LU_B_LIMIT_UM} um")
