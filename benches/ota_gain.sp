@@ -2,6 +2,7 @@ ota open-loop gain against output voltage
 .include circuits/ota_core.spice
 .include circuits/gain_boost.spice
 .include circuits/ota.spice
+.include circuits/bias.spice
 
 * supplies and reference
 vsup vdd 0 {vdd}
@@ -9,12 +10,11 @@ vref ref 0 1.5
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-* bias sink, a kit nmos mirror from its own bench supply
-* the beta multiplier gives about 7, 10 and 13 uA at slow, tt and fast, so the bench follows the corner supply
-vbench vb 0 {vdd}
-iref vb nbias {10u*(1+(vdd-3.3))}
-xbias1 nbias nbias 0 0 sg13_hv_nmos w=4u l=2u
-xbias2 ib nbias 0 0 sg13_hv_nmos w=4u l=2u
+* bias from the channel's own generator
+* its own supply keeps i_supply the ota's current, and vib reads what it sinks
+vbias vddb 0 {vdd}
+xbias ib_src vddb pd pdb vddb 0 bias
+vib ib ib_src 0
 
 * differential input on inn, output unloaded
 vdiff ninn ref 0
@@ -26,6 +26,10 @@ xdut inp inn out ib pd pdb vdd 0 ota
 set num_threads=1
 * the derivative needs the solver far below the configured reltol
 option reltol=1e-7 vntol=1e-9 abstol=1e-15
+
+op
+let i_bias_ua = i(vib)*1e6
+print i_bias_ua
 
 let vin_mid_v = 0
 let vin_top_v = 0

@@ -4,22 +4,35 @@
 * 1 uA/sq keeps the mirrors in strong inversion
 xref ib ib vdd vdd sg13_hv_pmos w=10u l=2u
 * 80 uA, set by the reset-loop phase margin at the fast corner, 0.7 V of headroom at slow
+* four fingers of 20 um keep every point within reach of a well tie
 xtail tail ib vdd vdd sg13_hv_pmos w=80u l=2u ng=4
 
 * input pair
 * own n-well tied to the common source
 * weak inversion, 500 um2 a side for flicker, wider only loads the fold nodes
-xin1 fo inn tail tail sg13_hv_pmos w=500u l=1u ng=10
-xin2 fm inp tail tail sg13_hv_pmos w=500u l=1u ng=10
+* each side is two units of 8 fingers of 31.25 um in A B B A, short enough for the well ties (LU.a)
+* a dummy finger at each end of the row has every terminal on tail, so LVS drops it
+xin1a fo inn tail tail sg13_hv_pmos w=250u l=1u ng=8
+xin1b fo inn tail tail sg13_hv_pmos w=250u l=1u ng=8
+xin2a fm inp tail tail sg13_hv_pmos w=250u l=1u ng=8
+xin2b fm inp tail tail sg13_hv_pmos w=250u l=1u ng=8
 
 * folding sinks
 * 65 uA each at tt, long for flicker and output resistance, vdsat 0.17 V at tt and 0.20 V at fast
-xsink1 fm nb vss vss sg13_hv_nmos w=250u l=4u ng=10
-xsink2 fo nb vss vss sg13_hv_nmos w=250u l=4u ng=10
+* each sink is four units of 2 fingers of 31.25 um, interdigitated A B B A A B B A
+xsink1a fm nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink1b fm nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink1c fm nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink1d fm nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink2a fo nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink2b fo nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink2c fo nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
+xsink2d fo nb vss vss sg13_hv_nmos w=62.5u l=4u ng=2
 
 * nmos cascodes, 24 uA near weak inversion for the lowest vdsat
-xcasn1 a vgm fm vss sg13_hv_nmos w=50u l=1u ng=5
-xcasn2 out vgo fo vss sg13_hv_nmos w=50u l=1u ng=5
+* two fingers of 25 um, the fewest that keep the substrate ties within reach (LU.b)
+xcasn1 a vgm fm vss sg13_hv_nmos w=50u l=1u ng=2
+xcasn2 out vgo fo vss sg13_hv_nmos w=50u l=1u ng=2
 
 * pmos cascode mirror, strong inversion for low noise, plenty of room below vdd
 xcasp1 a vcp b vdd sg13_hv_pmos w=20u l=2u
@@ -29,7 +42,7 @@ xtop2 c a vdd vdd sg13_hv_pmos w=13u l=2u
 
 * sink bias, cascoded so the reference sees the fold-node v_ds
 xbn1 nb ib vdd vdd sg13_hv_pmos w=10u l=2u
-xbn2 nb vcn xb vss sg13_hv_nmos w=25u l=1u ng=2
+xbn2 nb vcn xb vss sg13_hv_nmos w=25u l=1u  ; one finger, 25 um is within reach of the substrate ties
 xbn3 xb nb vss vss sg13_hv_nmos w=40u l=4u ng=2
 
 * fold level

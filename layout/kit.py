@@ -93,3 +93,107 @@ def check_transistor(layout, cell, params):
         found = ", ".join(f"{box.height():.3f}/{box.width():.3f}" for box in drawn) or "none"
         raise LayoutError(f"{cell.name}: drew gates W/L {found} with {contacts} contacts, "
                           f"asked {fingers} of {width / fingers:.3f}/{length:.3f}")
+
+
+def tie_ring(drawing, tap, left, bottom, right, top):
+    """four 1 um strips of ptap1 or ntap1 with one Metal1 ring over them"""
+    # the strips' own Metal1 is inset from their ends, which leaves gaps under the minimum space at the corners
+    place = drawing.place
+    place(tap, {"w": f"{right - left:.2f}u", "l": "1u"}, left, bottom)
+    place(tap, {"w": f"{right - left:.2f}u", "l": "1u"}, left, top - 1.0)
+    place(tap, {"w": "1u", "l": f"{top - bottom - 2.0:.2f}u"}, left, bottom + 1.0)
+    place(tap, {"w": "1u", "l": f"{top - bottom - 2.0:.2f}u"}, right - 1.0, bottom + 1.0)
+    dbu = drawing.layout.dbu
+    outer = db.DBox(left + 0.08, bottom + 0.08, right - 0.08, top - 0.08).to_itype(dbu)
+    inner = db.DBox(left + 0.92, bottom + 0.92, right - 0.92, top - 0.92).to_itype(dbu)
+    drawing.top.shapes(drawing.layer(METAL1)).insert(db.Region(outer) - db.Region(inner))
+
+
+# abutted multi-finger groups, routed out on one metal a row
+LANE_PITCH = 0.9
+COLUMN_PITCH = 0.62
+
+
+def column(drawing, x, y, lower, upper):
+    """0.4 um pads from METALS[lower] to METALS[upper] with the vias between them"""
+    for level in range(lower, upper + 1):
+        drawing.square(METALS[level], x, y, 0.4)
+    for level in range(lower, upper):
+        drawing.square(VIAS[level], x, y, VIA_SIZE[level])
+
+
+def finger_group(drawing, kind, width, length, units, x, y, side, metal):
+    """units of one finger size abutted from x, each (gate, [net of each strip]), Activ edge at y facing side
+
+    Gates join on one poly lane a net beyond that edge (side -1 below, +1 above), strips on one Metal2 level
+    a net, and each net rises to METALS[metal] at one point. Returns the points as (net, x, y) and the outline.
+    """
+    pitch = length + 0.38
+    origin_y = y if side < 0 else y - width
+    strips, gates = [], []
+    cursor = x
+    for gate, nets in units:
+        fingers = len(nets) - 1
+        params = {"w": f"{round(width * fingers, 3):g}u", "l": f"{length:g}u", "ng": str(fingers)}
+        cell = drawing.place(kind, params, cursor, origin_y)
+        drawn = sorted(polygon.bbox().center().x for polygon in db.Region(cell.begin_shapes_rec(drawing.layer(METAL1))).each())
+        if [round(value * drawing.layout.dbu, 3) for value in drawn] != [round(0.15 + k * pitch, 3) for k in range(fingers + 1)]:
+            raise LayoutError(f"{cell.name}: strips not at the expected pitch of {pitch:.2f} um")
+        if strips and abs(strips[-1][0] - (cursor + 0.15)) < 1e-6:
+            if strips[-1][1] != nets[0]:
+                raise LayoutError(f"abutted strip joins {strips[-1][1]} and {nets[0]}")
+            strips += [(cursor + 0.15 + k * pitch, net) for k, net in enumerate(nets) if k > 0]
+        else:
+            strips += [(cursor + 0.15 + k * pitch, net) for k, net in enumerate(nets)]
+        gates += [(cursor + 0.34 + length / 2 + k * pitch, gate) for k in range(fingers)]
+        cursor += fingers * pitch
+
+    # gate lanes
+    lane_nets = list(dict.fromkeys(net for _, net in gates))
+    lane_y = {net: y + side * (0.79 + LANE_PITCH * k) for k, net in enumerate(lane_nets)}
+    for k, (centre, net) in enumerate(gates):
+        drawing.box(GATPOLY, centre - length / 2, y, centre + length / 2, lane_y[net] + side * 0.21)
+        drawing.square(CONT, centre, lane_y[net], 0.16)
+        if k == 0 or gates[k - 1][1] != net:
+            run_start = centre
+        if k == len(gates) - 1 or gates[k + 1][1] != net:
+            drawing.box(GATPOLY, run_start - length / 2, lane_y[net] - 0.21, centre + length / 2, lane_y[net] + 0.21)
+
+    # strip levels
+    level_nets = list(dict.fromkeys(net for _, net in strips))
+    step = width / (len(level_nets) + 1)
+    if step < COLUMN_PITCH and len(strips) > len(level_nets):
+        raise LayoutError(f"{kind} fingers of {width} um leave no room for {len(level_nets)} Metal2 levels")
+    level_y = {net: round(origin_y + step * (k + 1), 2) for k, net in enumerate(level_nets)}
+    for strip_x, net in strips:
+        column(drawing, strip_x, level_y[net], 0, 1)
+    for net in level_nets:
+        xs = [strip_x for strip_x, name in strips if name == net]
+        drawing.box(METAL2, min(xs) - 0.2, level_y[net] - 0.2, max(xs) + 0.2, level_y[net] + 0.2)
+
+    # one point a net, each on a column of its own
+    middle = (strips[0][0] + strips[-1][0]) / 2
+    taken, points = [], []
+
+    def pick(candidates):
+        for candidate in candidates:
+            if all(abs(candidate - other) >= COLUMN_PITCH for other in taken):
+                taken.append(candidate)
+                return candidate
+        raise LayoutError(f"no free column in the group at x = {x}")
+
+    for net in level_nets:
+        spot = pick(sorted((strip_x for strip_x, name in strips if name == net), key=lambda value: abs(value - middle)))
+        column(drawing, spot, level_y[net], 1, metal)
+        points.append((net, spot, level_y[net]))
+    outside = [value for k in range(4) for value in (strips[0][0] - 0.8 - 0.7 * k, strips[-1][0] + 0.8 + 0.7 * k)]
+    for net in lane_nets:
+        centres = [centre for centre, name in gates if name == net]
+        spot = pick(sorted(centres, key=lambda value: abs(value - middle)) + outside)
+        column(drawing, spot, lane_y[net], 0, metal)
+        drawing.box(METAL1, min(centres + [spot]) - 0.2, lane_y[net] - 0.21, max(centres + [spot]) + 0.2, lane_y[net] + 0.21)
+        points.append((net, spot, lane_y[net]))
+
+    far = y + side * (0.79 + LANE_PITCH * (len(lane_nets) - 1) + 0.21) if lane_nets else y
+    outline = db.DBox(min(taken + [x]) - 0.2, min(origin_y, far), max(taken + [cursor + 0.3]) + 0.2, max(origin_y + width, far))
+    return points, outline
