@@ -1,0 +1,5 @@
+* a transistor without its perimeters
+.subckt amp out in tail vss
+X1 out in tail vss sg13_hv_nmos ad=0.68p as=0.38p w=2u l=0.5u pre_layout=0
+X2 tail in out vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.76p ps=4.76u w=2u l=0.5u pre_layout=0
+.ends amp
