@@ -7,7 +7,13 @@ LAYOUT_CELLS := core ota_core gain_boost follower
 config_of = $(if $(filter ota_core gain_boost,$(1)),signoff/ota.toml,signoff/$(1).toml)
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-all: build/sequencer.vvp $(LAYOUTS)
+# the leaves that the channel simulates with their fingers merged
+MERGED := $(patsubst %,build/merged/%.spice,ota_core gain_boost follower)
+
+all: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+
+# Magic's own netlists stay beside the merged ones, for comparison
+.SECONDARY: $(MERGED:build/merged/%=build/extracted/%)
 
 build/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv rtl/sequencer_cosim.sv
 	mkdir -p build
@@ -18,6 +24,14 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@.$$$$.gds -r $< && mv $@.$$$$.gds $@
+
+# Magic's netlist of a drawn leaf, and the same with each transistor's fingers merged into one device
+build/extracted/%.spice: build/layout/%.gds $(wildcard circuits/*.spice)
+	signoff extract $(call config_of,$*) $*
+
+build/merged/%.spice: build/extracted/%.spice layout/fingers.py
+	mkdir -p build/merged
+	python3 -m layout.fingers $< $@.$$$$ && mv $@.$$$$ $@
 
 # committed plot of the drawn core
 doc/core_layout.png: build/layout/core.gds layout/plot.py
@@ -50,7 +64,7 @@ crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 	python3 crossings/table.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: build/sequencer.vvp $(LAYOUTS)
+build/crossings/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,crossings/wolframcup.toml,--samples 0)
 
 # 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
@@ -60,7 +74,7 @@ MISMATCH_LOGS := $(foreach bench,$(MISMATCH_BENCHES),$(foreach corner,slow fast,
 mismatch: $(MISMATCH_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/mismatch/%.log: build/sequencer.vvp $(LAYOUTS)
+build/mismatch/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,mismatch/wolframcup.toml,)
 
 # the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
@@ -70,7 +84,7 @@ COMPARE_LOGS := $(foreach bench,$(COMPARE_BENCHES),$(foreach corner,tt fast,$(fo
 compare: $(COMPARE_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/compare/%.log: build/sequencer.vvp $(LAYOUTS)
+build/compare/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,signoff/wolframcup.toml,--samples 0 $(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic))
 
 # model records and datasheet plots from one sign-off run of signoff/wolframcup.toml, outside CI
