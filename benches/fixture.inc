@@ -22,6 +22,4 @@ rpd pd_src pd 100
 xdut iin vout vref rst s3 hi s2 pd vdd 0 vddl channel
 
 * adc sampling load
-xadcn vout adc_on vadc 0 sg13_hv_nmos w=2u l=0.45u
-xadcp vout adc_onb vadc vdd sg13_hv_pmos w=5u l=0.4u
-cadc vadc 0 2p
+xadc vout adc_on adc_onb vadc vdd 0 adc_load

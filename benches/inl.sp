@@ -7,6 +7,7 @@ wolframcup integral nonlinearity, low range
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * windows

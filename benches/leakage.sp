@@ -7,6 +7,7 @@ wolframcup input leakage, reset open, low range then high range
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * windows

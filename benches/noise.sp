@@ -7,6 +7,7 @@ wolframcup output noise, low range integrating
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * controls held at low-range integrate levels

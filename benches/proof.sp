@@ -7,6 +7,7 @@ wolframcup proof, 10 pA for 1 ms read in both ranges
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 .include benches/sequencer.inc

@@ -7,6 +7,7 @@ wolframcup full-scale high-range read followed by the shortest reset
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * windows

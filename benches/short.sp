@@ -7,6 +7,7 @@ wolframcup short window, 10 nA for 10 us starting at the latest time after gate
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * control ports from bench sources, on the clock edges that the sequencer gives for

@@ -7,6 +7,7 @@ wolframcup supply current, power-down then integrating
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * windows

@@ -21,6 +21,7 @@ def block_parameters(folder, text, corner, temp):
     values.update(blocks.core(spice.run(folder, "core", text("core", "model block, core"))))
     values.update(blocks.ota(spice.run(folder, "ota", text("ota", "model block, ota"))))
     values.update(blocks.follower(spice.run(folder, "follower", text("follower", "model block, follower"))))
+    values.update(blocks.adc(spice.run(folder, "adc", text("adc", "model block, adc load"))))
     for name, high in (("pedestal_low", 0), ("pedestal_high", 1)):
         deck = text("pedestal", f"model block, {name}", channel=True, high=high)
         values[name] = blocks.pedestal(spice.run(folder, name, deck))
@@ -49,7 +50,7 @@ def main():
     params.save(parameters, folder / "parameters.json")
 
     transistors = blocks.channel(spice.finish(folder, "channel", window_run))
-    model_read = read.read(transistors["charge"], transistors["window"], parameters)
+    model_read = read.adc_read(transistors["charge"], transistors["window"], parameters)
 
     figures = {
         "err_mv": (model_read - transistors["read"]) * 1e3,
@@ -62,6 +63,7 @@ def main():
         "ota_gain_db": 20 * math.log10(parameters.ota_gain),
         "ota_offset_mv": parameters.ota_offset * 1e3,
         "follower_gain": parameters.follower_gain,
+        "adc_gain": parameters.adc_gain,
         "pedestal_low_mv": parameters.pedestal_low * 1e3,
         "pedestal_high_mv": parameters.pedestal_high * 1e3,
         "q_ped_low_fc": read.pedestal_charge(parameters) * 1e15,

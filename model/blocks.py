@@ -74,6 +74,20 @@ def follower(folder):
     }
 
 
+def adc(folder):
+    """the bench adc's sampled step over vout's own step: its switch's charge follows the level"""
+    table = read_table(folder / "adc.txt")
+    t, vout, sampled, strobe = (column(table, name) for name in ("time", "v(vout)", "v(vadc)", "v(adc_on)"))
+    falls = measure.edges(t, strobe, strobe.max() / 2, rising=False)
+    if len(falls) != 2:
+        raise MeasureError(f"{len(falls)} adc strobes, the run has two")
+    held = [measure.value_at(t, sampled, fall + 20e-9) for fall in falls]
+    tracked = [measure.value_at(t, vout, fall - 1e-9) for fall in falls]
+    if abs(tracked[0] - tracked[1]) < 1e-3:
+        raise MeasureError("vout did not step between the two samples")
+    return {"adc_gain": (held[0] - held[1]) / (tracked[0] - tracked[1])}
+
+
 def pedestal(folder):
     """step of vout as the reset opens, before the input moves it"""
     table = read_table(folder / "pedestal.txt")

@@ -24,6 +24,7 @@ class Parameters:
     ota_offset: float         # V, sum less vref with out at the reset level
     follower_gain: float      # V/V, vout over out near the reset level
     follower_offset: float    # V, vout less out at the reset level
+    adc_gain: float           # V/V, the bench adc's held step over vout's step near the reset level
     pedestal_low: float       # V, step of vout as the reset opens, low range
     pedestal_high: float      # V, the same in the high range
     noise_frequency: tuple    # Hz
@@ -43,7 +44,7 @@ class Parameters:
                 raise ValueError(f"{field.name}: {value!r} is not a finite number")
         if len(self.noise_frequency) != len(self.noise_density):
             raise ValueError("noise frequency and density differ in length")
-        for name in ("c_low", "c_high", "ota_gain", "follower_gain"):
+        for name in ("c_low", "c_high", "ota_gain", "follower_gain", "adc_gain"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
 
@@ -84,6 +85,11 @@ def read(charge, window, params, high=False):
     The pedestal is in both samples and cancels, so it is never added here.
     """
     return params.follower_gain * out_step(charge, window, params, high)
+
+
+def adc_read(charge, window, params, high=False):
+    """the same read as the bench's adc holds it, whose switch charge grows with the level"""
+    return params.adc_gain * read(charge, window, params, high)
 
 
 def single_ended(charge, window, params, high=False, reset_level=1.5):

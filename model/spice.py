@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 # levels above the listed leaf cells, and the channel with its bench fixture
-PARENT_LEVEL = ("circuits/ota.spice",)
+PARENT_LEVEL = ("circuits/ota.spice", "benches/adc.spice")
 CHANNEL_LEVEL = ("circuits/channel.spice", "benches/fixture.inc")
 
 # ngspice prints these for a run that did not finish or whose results are void

@@ -21,7 +21,7 @@ def parameters(**changes):
         c_low=1e-12, c_high=8e-12, c_sum=0.0,
         leak_core_low=1e-12, leak_core_high=2e-12,
         ota_gain=1e4, ota_offset=0.0,
-        follower_gain=0.9, follower_offset=0.8,
+        follower_gain=0.9, follower_offset=0.8, adc_gain=1.003,
         pedestal_low=1e-3, pedestal_high=0.2e-3,
         noise_frequency=(1e3, 1e7), noise_density=(1e-7, 1e-7),
     )
@@ -53,6 +53,11 @@ def test_positive_offset_draws_current_through_the_detector():
 
 def test_negative_leakage_lowers_the_read():
     assert read.read(10e-15, 1e-3, parameters(leak_core_low=-1e-12)) == pytest.approx(0.9 * 9e-3 / 1.0011, rel=1e-12)
+
+
+def test_adc_read_carries_the_switch_gain():
+    assert read.adc_read(10e-15, 1e-3, parameters()) == pytest.approx(1.003 * 0.9 * 11e-3 / 1.0011, rel=1e-12)
+    assert read.adc_read(10e-15, 1e-3, parameters(adc_gain=0.997)) < read.read(10e-15, 1e-3, parameters())
 
 
 def test_pedestal_cancels_from_a_read():
@@ -222,6 +227,40 @@ def test_follower_known_answer(tmp_path):
     figures = blocks.follower(tmp_path)
     assert figures["follower_gain"] == pytest.approx(0.99, rel=1e-9)
     assert figures["follower_offset"] == pytest.approx(0.795 - 0.01 * 1.5, rel=1e-9)
+
+
+def adc_record(folder, first, second, gain, strobes=2):
+    """vout steps from first to second at 1.5 us; the adc holds each level times gain about 2 V"""
+    t = np.arange(0, 2.7e-6, 1e-9)
+    vout = np.where(t < 1.5e-6, first, second)
+    held = np.empty_like(t)
+    strobe = np.zeros_like(t)
+    ends = [1.0e-6, 2.5e-6][:strobes]
+    for end in ends:
+        strobe[(t >= end - 0.3e-6) & (t < end)] = 3.3
+    held[:] = 1.3
+    for end in ends:
+        level = first if end < 1.5e-6 else second
+        held[t >= end - 0.3e-6] = 2.0 + gain * (level - 2.0)
+    write_table(folder / "adc.txt", ["time", "v(vout)", "v(vadc)", "v(adc_on)"], [t, vout, held, strobe])
+
+
+@pytest.mark.parametrize("first, second", [(2.28, 2.27), (2.27, 2.28)])
+def test_adc_gain_known_answer(tmp_path, first, second):
+    adc_record(tmp_path, first, second, 1.0035)
+    assert blocks.adc(tmp_path)["adc_gain"] == pytest.approx(1.0035, rel=1e-6)
+
+
+def test_adc_needs_two_strobes_and_a_step(tmp_path):
+    adc_record(tmp_path, 2.28, 2.27, 1.0, strobes=1)
+    with pytest.raises(MeasureError):
+        blocks.adc(tmp_path)
+    adc_record(tmp_path, 2.28, 2.28, 1.0)
+    with pytest.raises(MeasureError):
+        blocks.adc(tmp_path)
+    (tmp_path / "adc.txt").write_text("time v(vout)\n0 x\n")
+    with pytest.raises(MeasureError):
+        blocks.adc(tmp_path)
 
 
 def test_pedestal_step(tmp_path):
