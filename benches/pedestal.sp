@@ -7,6 +7,7 @@ wolframcup reset pedestal, low range
 .include circuits/lshift.spice
 .include circuits/follower.spice
 .include circuits/channel.spice
+.include benches/adc.spice
 .include benches/fixture.inc
 
 * windows
@@ -30,7 +31,7 @@ idet vref iin pwl(0 0 {t_cal} 0 {t_cal+tr} {i_cal} {t_cal_end} {i_cal} {t_cal_en
 .save v(vout)
 * picoampere currents at the summing node need abstol far below its 1 pA default
 .options reltol=1e-5 abstol=1e-15
-.tran 2n {t_cal_end+4u}
+.tran 2n {t_cal_end+4u} 0 50n
 .control
 run
 set wr_singlescale

@@ -6,7 +6,9 @@ aseq [clk_d rst_n_d en_d gate_d range_hi_d] [rst_b_d s3_d hi_d s2_b_d pd_b_d sam
 aout [~rst_b_d s3_d hi_d ~s2_b_d ~pd_b_d sample_d hold_d] [rst_out s3_out hi_out s2_out pd_out sample hold] output_bridge
 .model input_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=100p
-.model output_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
+* The bridges' edges take 1 ns. With 100 ps, an output that d_cosim delivers after Icarus has
+* run ahead could stop the solver at reltol 1e-5 (design failures, window train).
+.model output_bridge dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
 
 * sequencer outputs into the channel through the wiring
 rseqrst rst_out rst_src 10
@@ -19,7 +21,7 @@ rseqpd pd_out pd_src 10
 aadcor [sample_d hold_d] adc_d adc_or
 aadc [adc_d ~adc_d] [adc_on adc_onb] adc_drive
 .model adc_or d_or(rise_delay=100p fall_delay=100p)
-.model adc_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+.model adc_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * bench clock, 10 MHz with 10 ns edges, crossing vddl/2 at 50 ns + k 100 ns
 * It reaches only the sequencer's input bridge; each sharp edge restarted the solver's

@@ -183,3 +183,118 @@ The revised plan and the first cut were read again, with cases worked by hand fr
      - minor
      - TGb's PMOS well at ``vref``, its width following TGa's.
      - ``leakage_high`` (W2).
+
+Review of release 0.3
+---------------------
+
+A clean clone's CI run of release 0.3 was read with the netlists of the blocks, the layout script of the core, the model, the datasheet and the pedestal, wake and inl waveforms at every corner. Two supply-step runs and a six-window train at every corner were made outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The port tables gave ``vout`` as 1.4 to 2.6 V, while the inl runs put it at 2.28 V at reset and 1.29 V at full scale at tt, 2.20 and 1.10 V at fast and 2.37 and 1.47 V at slow, so an ADC sized from the table clips the bottom 0.3 V.
+     - serious
+     - The port tables of the README and the datasheet give the measured range, and the characteristics give it per corner.
+     - ``inl`` prints ``vout_reset_v`` and ``vout_min_v`` at every corner, and ``tests/test_post.py`` checks both on a known ramp.
+   * - F2
+     - The model read 0.3% low at every corner, and no term said why.
+     - minor
+     - The cause is the bench's ADC: the charge that its sampling switch leaves on the 2 pF grows with the level, so a read through the ADC is about 0.36% larger than the same read of ``vout`` (design failures, model reading 0.3% low). The model measures that gain (``adc_gain``) in a block run of the follower into the ADC load and applies it to the reads that it compares with the transistors.
+     - ``model`` prints ``adc_gain`` and ``err_mv`` (row ``model_agreement``). ``tests/test_model.py`` checks the gain on a known record, in both orders of the step, and refuses a record with one strobe or no step. ``train`` prints ``adc_read_error_pct`` beside the read of ``vout``.
+   * - F3
+     - The datasheet gave no input-referred charge noise, no full-scale charge or output swing per corner, no supply rejection and nothing on a detector other than 10 pF.
+     - minor
+     - Release 0.5 repairs it. This release adds only the output range per corner (F1).
+     - Release 0.5.
+   * - F4
+     - ``wolframcup/`` held the decks' measurement beside the layout checks, the flow script, the logic benches' wrapper and the datasheet generators, and the generator imported the model, which imported the measurement back.
+     - minor
+     - Release 0.5 repairs it. The new layout code of this release (``layout/kit.py``, ``layout/fingers.py``) already sits beside ``layout/``.
+     - Release 0.5.
+   * - F5
+     - A train of six windows at the shortest spacing, the range alternating, stopped with "timestep too small" at reltol 1e-5 at tt and fast, so the proof ran through only by the luck of its timing.
+     - serious
+     - Every stop fell where an output of the co-simulated sequencer began its 100 ps edge in the XSPICE output bridge, and the same edge from a source ran through (design failures, window train stopped by the sequencer's output edges). The bridges now take 1 ns, and the channel's kit buffers regenerate every edge.
+     - ``train`` runs six windows at the shortest spacing with the sequencer at every corner and prints the worst read against its beam's charge over its ramp's capacitance (row ``train_read_error``, within 0.1%). Seeded variants of a shorter train stopped in 4 of 24 runs at tt, slow and fast with 100 ps edges and in none of 24 with 1 ns, recorded in the design failures.
+   * - F6
+     - ``make proof`` needs the Python requirements for its post step, which only ``.ci/run`` installed, so on a fresh machine the proof fails where the test command passes.
+     - minor
+     - Release 0.5 repairs it.
+     - Release 0.5.
+
+Review of the plan for the drawn blocks
+---------------------------------------
+
+The plan for drawing every analog block and assembling the channel as one macro was read with the earlier reviews, the tool notes and the built project. Cases were worked by hand and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With ``ota`` drawn as one cell, the loop deck, which calls its two parts directly to break the booster loops, would still simulate the schematic while printing as extracted, and the boost fault would move no bench.
+     - serious
+     - ``ota_core`` and ``gain_boost`` are two drawn leaves, ``circuits/ota.spice`` keeps ``ota`` as their parent with the estimated loads between them (``ota_wires``), and the loop deck places the same loads. The boost fault patches ``layout/gain_boost.py`` and ``circuits/gain_boost.spice`` together and rebuilds the GDS and the merged netlist.
+     - ``loop`` on the extracted leaves (rows ``phase_margin`` and ``boost_phase_margin``), and the fault ``boost_uncompensated`` against ``boost_phase_margin``.
+   * - D2
+     - A LEF abstract that obstructs only drawn shapes leaves free tracks over the macro, and a chip line under ``iin`` puts about 10 fC into a read.
+     - serious
+     - Release 0.6, with the macro.
+     - Release 0.6.
+   * - D3
+     - Magic extracts one device a finger, which takes the channel from about 183 MOS devices to 288 and the CI run near 200 CPU-minutes.
+     - serious
+     - ``layout/fingers.py`` merges each transistor's fingers in Magic's netlist into one device with ``ng`` and summed junctions, keeping every capacitor, and the channel configuration simulates the merged netlists of ``ota_core``, ``gain_boost`` and ``follower`` through signoff's ``extracted`` key. The drawn blocks use as few fingers as LU.a and LU.b allow, and the pedestal deck's step limit went from 2 ns to 50 ns, which cut its run from 78 to 9 s at tt with the same figure.
+     - The summed CPU time of ``.ci/run``, recorded in the README. ``tests/test_fingers.py`` checks a netlist merged by hand, fingers that differ and refused inputs. The proof and the pedestal at tt on the merged and on Magic's own netlists are compared in the README.
+   * - D4
+     - ``xn1``, ``xota`` and ``xfol`` of the bias are one unit each, so its mirror row cannot be common-centroid.
+     - minor
+     - Release 0.5, with the drawn bias.
+     - Release 0.5.
+   * - D5
+     - A PCell check that compares the bounding box of all gates with W and L stops on every multi-finger device.
+     - minor
+     - ``layout/kit.py`` checks each gate shape against w/ng and l, their count against ng, and the contacts, for every transistor that a layout script places.
+     - The layout scripts' own runs in ``make``.
+   * - D6
+     - The input pair's 50 um fingers leave their middles 25 um from the tie strips, past LU.a's 20 um.
+     - minor
+     - Each side of the pair is two units of eight 31.25 um fingers in an A B B A row with a dummy at each end, inside a well tie ring.
+     - The kit's DRC on the drawn OTA (``signoff/ota.toml``), which reports LU.a by name.
+   * - D7
+     - The planned 0.5 fF from ``sum`` to each control line is 1.65 fC a 3.3 V step and would lose the 2 fC stretch row.
+     - minor
+     - Release 0.6, with the macro.
+     - Release 0.6.
+   * - D8
+     - The core takes 2.48 fF of the 3 fF ratio budget, and ``sum`` to ``vout`` was in no row.
+     - minor
+     - Release 0.6, with the macro.
+     - Release 0.6.
+   * - D9
+     - If the channel drops its route loads at assembly while its configuration lists only the leaves, the binding rows see no top-level wiring.
+     - minor
+     - Release 0.6, with the macro.
+     - Release 0.6.
+   * - D10
+     - The block benches set their bias current from the supply alone, so at fast process, 85 C and 3.0 V they gave about 7 uA where the bias gives about 13 uA.
+     - minor
+     - ``ota_gain`` and ``follower`` take their current from the ``bias`` cell on a supply of its own and print it (``i_bias_ua``).
+     - ``signoff/ota.toml`` and ``signoff/follower.toml`` at every corner. The crossings are run again in release 0.5.
+   * - D11
+     - 12 bits over 1 V do not hold the 1.11 V that 1 pC gives at fast with the spread of ``vout`` over the corners.
+     - minor
+     - None in this release. The range is for the ADC's own plan, and this release gives the measured range of ``vout`` per corner (F1).
+     - The ADC's plan, reviewed before it is built.

@@ -107,3 +107,25 @@ Stock flow on the sequencer
 ---------------------------
 
 The first synthesis stopped in the SystemVerilog front end, because the flow's clock-gate module named its instance of the kit's clock-gating cell ``cell``, a keyword of the language. It is now ``lgcp``. The first timing session listed the first stages of the three input synchronisers as unconstrained: a ``set_max_delay -from`` on a port without an input delay does not reach OpenSTA's endpoints. The four asynchronous inputs now have an input delay of 0, so that each bound counts from the pin, and the timing session stops with an error unless ``check_setup`` is clean.
+
+Window train stopped by the sequencer's output edges
+----------------------------------------------------
+
+A train of six windows at the shortest spacing, with the range alternating and set during the window before, stopped with "timestep too small" at reltol 1e-5, as the review of release 0.3 had found. A scratch copy of the train deck with 1 us windows and 0.35 us beams, run with ``signoff sim`` at tt, stopped at 5.256 us on node ``xdut.s3_a``, 6 ns after the clock edge that opens s3 after the first window. Raising ``itl4`` to 100, lowering ``gmin`` and the trapezoidal method did not move the stop, and neither did 20 fF on each control pin or a 1 kOhm source for the controls. Every stop fell where an output of the sequencer, delivered by d_cosim, began its edge in the XSPICE output bridge, which then took 100 ps. The same 100 ps edge at the same time from a PWL source, or from an ``adc_bridge`` and ``dac_bridge`` pair with no d_cosim between them, ran through, and so did the train with the bridge edges at 1 ns. The stop therefore comes from the co-simulation's bridge, not from the channel's devices, and it depends on the step history, which is why the proof ran through by chance. ngspice's d_cosim model cannot abandon a rejected analog step once Icarus has run ahead of it, and answers with temporary breakpoints close to the last accepted step. How that turns into the Newton failure at the edge was not traced further.
+
+Over seeded variants of the scratch train (beam currents and start drawn from fixed seeds, plain ngspice runs of the deck that signoff wrote for each corner), 100 ps bridge edges stopped 3 of 8 runs at tt (``xdut.s3_a`` and ``xdut.s2_ab``), 1 of 8 at fast (``xdut.xls2.n2``) and none of 8 at slow, and 1 ns edges stopped none of the 24. The output bridges and the ADC drive of ``benches/sequencer.inc`` now take 1 ns. The channel's own kit buffers regenerate every control edge, so the input edge only shifts the switches by about half a nanosecond against a 100 ns clock. The train of the project (``benches/train.sp``) keeps six windows at the shortest spacing with 1.3 us beams, so that each read can be compared with its own ramp, and a user who co-simulates a sequencer with d_cosim should give its output bridges edges of 1 ns or longer.
+
+Read of the window train at the strobe's edge
+---------------------------------------------
+
+The first post step of the train took ``vout`` at the instant each strobe crossed half its swing and read every window 1.4% high at tt. With 1 ns edges the ADC switch is half open by then, and its charge kicks ``vout`` by 5.6 mV for a few nanoseconds. The channel's read is now taken 5 ns before each strobe falls, where the ADC switch is still closed and ``vout`` settled, and reads within 0.003% of the beam's charge over the ramp's capacitance at every corner.
+
+Model reading 0.3% low
+----------------------
+
+The model read 0.3% below the transistors at every corner, 9.919 against 9.952 mV at tt in the CI run of release 0.3. The window train gave the cause: its reads through the ADC were 0.36% larger than the same reads of ``vout``, because the charge that the ADC's sampling switch leaves on its 2 pF as it opens grows with the level, 2.71 mV at 2.28 V and 1.16 mV at 1.85 V at tt (``signoff sim signoff/wolframcup.toml train --corner tt`` before the bridge change). The model now measures that gain in a block run of the follower into the bench's ADC load (``adc_gain``, 1.0036 at tt) and multiplies the read by it. The agreement at tt went from -0.033 to +0.007 mV.
+
+Kit-rule check on an all-PMOS cell
+----------------------------------
+
+The project's kit-rule check refused the drawn follower with "LU.b not measured", because the follower holds only PMOS in wells and so no N+ outside a well. The kit's DRC found LU.b clean. The check now passes LU.b when the cell has Activ and none of it is N+ outside a well, and still fails a cell with no Activ at all.

@@ -121,6 +121,8 @@ def test_inl_and_lowest_output(tmp_path):
     assert figures["inl_pct"] == pytest.approx(0.1, rel=0.05)
     assert figures["out_min_v"] == pytest.approx(1.5 - 0.99, abs=0.002)
     assert figures["p1_rise_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vout_reset_v"] == pytest.approx(2.3, abs=1e-4)
+    assert figures["vout_min_v"] == pytest.approx(1.3, abs=1e-4)
 
 
 def test_inl_refuses_missing_p1(tmp_path):
@@ -285,3 +287,70 @@ def test_startup_figures(tmp_path):
     assert figures["i_ratio"] == pytest.approx([1.0, 1.0], rel=1e-6)
     assert figures["t_start_us"] == pytest.approx(0.02 * math.log(100), rel=0.02)
     assert figures["i_pd_ua"] == pytest.approx(1e-5)
+
+
+TRAIN = {"t_open": 3.45e-6, "t_period": 12.7e-6, "t_beam": 1e-6, "t_beam_len": 8.8e-6}
+
+
+def write_train(folder, kicks, windows=6, adc_gain=1.0):
+    """six windows of 0.44 V ramps, each with an extra step after its beam of kicks[k] times its swing"""
+    t = np.linspace(0, 80e-6, 160001)
+    vout = np.full_like(t, 2.3)
+    sample = np.zeros_like(t)
+    hold = np.zeros_like(t)
+    for k in range(windows):
+        opening = TRAIN["t_open"] + k * TRAIN["t_period"]
+        start = opening + TRAIN["t_beam"]
+        stop = start + TRAIN["t_beam_len"]
+        rate = -0.44 / TRAIN["t_beam_len"] * (1 + 0.1 * k)
+        inside = (t >= start) & (t < opening + 10.9e-6)
+        vout[inside] += rate * (np.minimum(t[inside], stop) - start)
+        vout[(t >= stop + 0.1e-6) & (t < opening + 10.9e-6)] += rate * TRAIN["t_beam_len"] * kicks[k]
+        sample[(t >= opening + 0.2e-6) & (t < opening + 0.5e-6)] = 1.2
+        hold[(t >= opening + 10.3e-6) & (t < opening + 10.7e-6)] = 1.2
+    adc = 2.3 + adc_gain * (vout - 2.3)
+    write(folder / "train.txt", {"time": t, "v(vadc)": adc, "v(vout)": vout, "v(sample)": sample, "v(hold)": hold})
+    times(folder / "train_times.txt", **TRAIN)
+
+
+@pytest.mark.parametrize("kicks, worst", [
+    ([0, 0.003, 0, -0.001, 0, 0], 0.3),
+    ([0, -0.001, 0, 0.003, 0, 0], 0.3),
+    ([0, 0, -0.004, 0, 0.002, 0], -0.4),
+    ([0, 0.002, 0, 0, 0, -0.004], -0.4),
+])
+def test_train_finds_the_worst_read(tmp_path, kicks, worst):
+    write_train(tmp_path, kicks)
+    figures = post.train(tmp_path)
+    assert figures["read_error_pct"] == pytest.approx(worst, abs=0.005)
+    assert figures["window_error_pct"] == pytest.approx([100 * kick for kick in kicks], abs=0.005)
+    assert figures["adc_read_error_pct"] == pytest.approx(worst, abs=0.005)
+    assert figures["swing_v"][0] == pytest.approx(0.44 * (1 + kicks[0]), rel=1e-4)
+    assert figures["swing_v"][5] == pytest.approx(0.44 * 1.5 * (1 + kicks[5]), rel=1e-4)
+
+
+def test_train_keeps_the_adc_apart(tmp_path):
+    write_train(tmp_path, [0] * 6, adc_gain=1.0035)
+    figures = post.train(tmp_path)
+    assert figures["read_error_pct"] == pytest.approx(0, abs=0.005)
+    assert figures["adc_read_error_pct"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_train_refuses_a_missing_window(tmp_path):
+    write_train(tmp_path, [0] * 5, windows=5)
+    with pytest.raises(MeasureError):
+        post.train(tmp_path)
+
+
+def test_train_refuses_missing_times(tmp_path):
+    write_train(tmp_path, [0] * 6)
+    (tmp_path / "train_times.txt").unlink()
+    with pytest.raises((MeasureError, OSError)):
+        post.train(tmp_path)
+
+
+def test_train_refuses_a_garbled_record(tmp_path):
+    write_train(tmp_path, [0] * 6)
+    (tmp_path / "train.txt").write_text("time v(vadc)\n0 1.2 x\n")
+    with pytest.raises(MeasureError):
+        post.train(tmp_path)

@@ -10,6 +10,7 @@ import numpy as np
 from wolframcup import measure
 from wolframcup.measure import MeasureError, column, read_table
 
+TRAIN_WINDOWS = 6
 LOW_RANGE_NOMINAL = 1e-12
 HIGH_RANGE_NOMINAL = 8e-12
 
@@ -90,10 +91,15 @@ def inl(folder):
 
     # p1 floats on the seven high-range units, and above vref it would forward-bias the TGb pmos drain
     _, p1_rise = measure.window(t, column(table, "v(xdut.xcore.p1)") - column(table, "v(vref)"), times["t_in"], t[-1])
+
+    # the output range that an adc must take
+    _, vout_ramp = measure.window(t, vout, times["t_in"], t[-1])
     return {
         "inl_pct": measure.inl_percent(t, vout, start, stop),
         "out_min_v": float(out_window.min()),
         "p1_rise_mv": float(p1_rise.max()) * 1e3,
+        "vout_reset_v": measure.value_at(t, vout, times["t_in"]),
+        "vout_min_v": float(vout_ramp.min()),
     }
 
 
@@ -177,7 +183,7 @@ def loop(folder):
     figures["pm_boost_deg"] = measure.worst_low(margins[3:])
     return figures
 
-def reads(t, adc, sample, hold, capacitance):
+def reads(t, adc, sample, hold, capacitance, delay=20e-9):
     """double-sampled reads: the adc at the end of sample less the adc at the end of hold"""
     threshold = max(sample.max(), hold.max()) / 2
     sample_ends = measure.edges(t, sample, threshold, rising=False)
@@ -189,8 +195,8 @@ def reads(t, adc, sample, hold, capacitance):
         if not first < last:
             raise MeasureError(f"hold ends at {last} before the sample strobe at {first}")
         # the adc keeps what it had when its switch opened
-        first_read = measure.value_at(t, adc, first + 20e-9)
-        last_read = measure.value_at(t, adc, last + 20e-9)
+        first_read = measure.value_at(t, adc, first + delay)
+        last_read = measure.value_at(t, adc, last + delay)
         charges.append(capacitance * (first_read - last_read))
     return charges
 
@@ -205,6 +211,41 @@ def proof(folder):
     return {
         "q_low_fc": charges[0] * LOW_RANGE_NOMINAL * 1e15,
         "q_high_fc": charges[1] * HIGH_RANGE_NOMINAL * 1e15,
+    }
+
+
+def train(folder):
+    """each window's read against its beam charge over the capacitance that its own ramp shows"""
+    table = read_table(folder / "train.txt")
+    times = read_scalars(folder / "train_times.txt")
+    t = column(table, "time")
+    vout = column(table, "v(vout)")
+    strobes = (column(table, "v(sample)"), column(table, "v(hold)"))
+
+    # vout just before the strobes fall is the channel's read, ahead of the kick of the adc's
+    # switch opening, which the adc's own read keeps
+    swings = reads(t, vout, *strobes, capacitance=1.0, delay=-5e-9)
+    adc_swings = reads(t, column(table, "v(vadc)"), *strobes, capacitance=1.0)
+    if len(swings) != TRAIN_WINDOWS:
+        raise MeasureError(f"{len(swings)} windows read, the train has {TRAIN_WINDOWS}")
+
+    # the beam charge I T over the capacitance I / (-slope) is -slope T, the slope taken
+    # clear of the loop's settling at both ends of the beam
+    expected = []
+    margin = times["t_beam_len"] / 6
+    for k in range(TRAIN_WINDOWS):
+        start = times["t_open"] + k * times["t_period"] + times["t_beam"]
+        stop = start + times["t_beam_len"]
+        expected.append(-measure.slope(t, vout, start + margin, stop - margin) * times["t_beam_len"])
+        if expected[-1] <= 0:
+            raise MeasureError(f"window {k + 1}: the output did not ramp down under the beam")
+    errors = [100 * (swing / want - 1) for swing, want in zip(swings, expected)]
+    adc_errors = [100 * (swing / want - 1) for swing, want in zip(adc_swings, expected)]
+    return {
+        "read_error_pct": measure.worst_magnitude(errors),
+        "adc_read_error_pct": measure.worst_magnitude(adc_errors),
+        "window_error_pct": errors,
+        "swing_v": swings,
     }
 
 
@@ -368,6 +409,7 @@ BENCHES = {
     "short": short,
     "regate": regate,
     "proof": proof,
+    "train": train,
     "wake": wake,
     "pedestal": pedestal,
     "leakage": leakage,
