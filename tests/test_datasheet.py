@@ -96,3 +96,35 @@ def test_records_refuse_a_garbled_parameter_file(tmp_path):
 def test_proof_plot_without_a_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         plots.proof(tmp_path, "no run", tmp_path / "proof.png")
+
+
+def write_inl(run, corner, text):
+    folder = run / "spec/inl" / corner
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_output_range_by_corner(tmp_path):
+    for corner, top, bottom in (("tt", 2.283, 1.291), ("slow", 2.370, 1.467), ("fast", 2.206, 1.105)):
+        write_inl(tmp_path, corner, f"inl_pct = 0.0017\nvout_reset_v = {top}\nvout_min_v = {bottom}\n")
+    text = datasheet.output_range(tmp_path)
+    lines = [line.strip() for line in text.splitlines()]
+    reset = lines.index("* - ``vout`` at the reset level")
+    assert lines[reset + 1:reset + 4] == ["- 2.283", "- 2.370", "- 2.206"]
+    swing = lines.index("* - swing for 1 pC")
+    assert lines[swing + 1:swing + 4] == ["- 0.992", "- 0.903", "- 1.101"]
+
+
+def test_output_range_needs_every_corner(tmp_path):
+    write_inl(tmp_path, "tt", "vout_reset_v = 2.283\nvout_min_v = 1.291\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_range(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["vout_reset_v = 2.283\n", "vout_reset_v = 2.283\nvout_min_v = low\n",
+                                  "vout_reset_v = 2.283\nnote: something\nvout_min_v = 1.2\n", ""])
+def test_bench_figures_refuse_garbled_or_missing(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_figures(path, ("vout_reset_v", "vout_min_v"))

@@ -26,7 +26,8 @@ def proof(run, label, output):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
     for window, (axis, heading, nominal) in enumerate(zip(axes, ("low range", "high range"), (1e-12, 8e-12))):
         start, stop = sample_rises[window] - 20e-6, hold_falls[window] + 20e-6
-        level = measure.value_at(t, vout, sample_falls[window])
+        # vout before the strobe's edge, ahead of the kick of the adc switch opening
+        level = measure.value_at(t, vout, sample_falls[window] - 5e-9)
         keep = (t >= start) & (t <= stop)
         axis.plot((t[keep] - start) * 1e3, (vout[keep] - level) * 1e3, linewidth=0.8, color="black", label="vout")
         axis.plot((t[keep] - start) * 1e3, (adc[keep] - level) * 1e3, linewidth=0.8, color="tab:green", label="adc sample")
@@ -41,7 +42,7 @@ def proof(run, label, output):
     axes[0].set_ylabel("mV from the first sample")
     axes[0].legend(fontsize=7, loc="lower left")
     figure.suptitle("proof at tt, 10 pA for 1 ms in each range, sequencer in d_cosim", fontsize=9)
-    figure.text(0.01, 0.01, f"extracted core, other blocks schematic, {label}", fontsize=6)
+    figure.text(0.01, 0.01, f"core, OTA and follower extracted, bias and level shifters schematic, {label}", fontsize=6)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
