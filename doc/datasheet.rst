@@ -53,8 +53,8 @@ Ports
      - summing node, detector input
    * - ``vout``
      - out
-     - 1.4 to 2.6 V
-     - follower output to the ADC
+     - 1.10 to 2.37 V
+     - follower output to the ADC. The range of each corner is in the characteristics
    * - ``clk``
      - in
      - 1.2 V
@@ -138,7 +138,7 @@ The corners of every figure below are tt (27 C, 3.3 V, ``vddl`` 1.2 V), slow (ss
 
 .. image:: proof.png
 
-The proof runs the sequencer inside ngspice from the bench clock, with 10 pA for 1 ms in each range, and reads both windows as the ADC would. The ADC sample sits a few millivolts above ``vout`` after each strobe, from the charge of its own switch, and the same step is in both samples of a read.
+The proof runs the sequencer inside ngspice from the bench clock, with 10 pA for 1 ms in each range, and reads both windows as the ADC would. The ADC sample sits 1 to 3 mV above ``vout`` after each strobe, from the charge of its own switch. That step is in both samples of a read, but it grows with the level, so a read through the bench's ADC is 0.3 to 0.4% larger than the same read of ``vout`` (``adc_gain`` in the characteristics).
 
 Window timing
 -------------
@@ -202,23 +202,25 @@ The range is taken only while the reset is closed, with s2 and the high-range sw
 ADC load
 --------
 
-``vout`` is the source of a PMOS follower, 0.78 V above ``out`` at tt, and its reset level is 2.28 V (model parameters of the CI run of commit 4121b02, table above). A full-scale read takes it down by 1 V. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in 34 to 63 ns over the corners (row ``adc_settling``, schematic), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator took 200 ns at tt and 300 ns at slow to come back within 20 uV in a scratch bench (design failures, first read of a window). That is why ``sample`` lasts 3 clocks and the beam must start after it.
+``vout`` is the source of a PMOS follower, 0.78 V above ``out`` at tt. Its reset level is 2.21 to 2.37 V over the corners, and 1 pC in the low range takes it 0.90 to 1.10 V lower, down to 1.10 V at fast (output range in the characteristics, CI run of d8c722b). An ADC on ``vout`` must take 1.10 to 2.37 V, with mismatch and the pedestal on top. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair, ``benches/adc.spice``) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in 35 to 63 ns over the corners (row ``adc_settling``, drawn follower), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator took 200 ns at tt and 300 ns at slow to come back within 20 uV in a scratch bench (design failures, first read of a window). That is why ``sample`` lasts 3 clocks and the beam must start after it.
+
+A testbench that co-simulates the sequencer with ngspice's d_cosim should give the XSPICE bridges into the channel's control pins edges of 1 ns or longer. With 100 ps edges the solver stopped at reltol 1e-5 in 4 of 24 seeded window trains, each time where a sequencer output began its edge, while the same edge from a voltage source ran through (design failures, window train stopped by the sequencer's output edges). The channel's kit buffers regenerate every control edge, so the input edge only shifts the switches by about half a nanosecond.
 
 Power-down and wake
 -------------------
 
-With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.85 to 1.11 us after ``en`` (rows ``wake_open`` and ``wake``, extracted core, CI run of commit 4121b02). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
+With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.87 to 1.17 us after ``en`` (rows ``wake_open`` and ``wake``, CI run of d8c722b). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
 
 Error model
 -----------
 
-The Python package ``model`` gives a read from parameters that its bench (``model``, a command bench of ``signoff/wolframcup.toml``) measures in block runs at each corner: the low- and high-range capacitance and the leakage into ``sum`` from the extracted core, the gain and offset of the OTA, the gain and offset of the follower, the pedestal of each range from the channel, and the output noise spectrum from ``.noise``. A double-sampled read of a charge Q over a window T is
+The Python package ``model`` gives a read from parameters that its bench (``model``, a command bench of ``signoff/wolframcup.toml``) measures in block runs at each corner: the low- and high-range capacitance and the leakage into ``sum`` from the extracted core, the gain and offset of the OTA, the gain and offset of the follower, the gain of the bench's ADC load, the pedestal of each range from the channel, and the output noise spectrum from ``.noise``. A double-sampled read of a charge Q over a window T is
 
 .. math::
 
    V_{read} = G_{fol} \, \frac{Q + I_{leak} T}{C_f} \Big/ \left(1 + \frac{C_{in} + C_f}{A \, C_f}\right)
 
-with the leakage I_leak from the core's junctions less the OTA offset over the 100 GOhm of the detector, and C_in the detector's 10 pF with the core's capacitance at ``sum``. The pedestal is the step of a single-ended output and is never part of a read. The same bench runs one low-range window of 10 pA for 1 ms on the transistors, with the extracted core and bench-driven controls, and prints the model's read less the transistors' as ``err_mv`` (row ``model_agreement``). The records too long for CI, such as the read error from 1 pA to 10 nA in both ranges and against the window length from 10 us to 10 ms, are in ``doc/model_records.rst``.
+with the leakage I_leak from the core's junctions less the OTA offset over the 100 GOhm of the detector, and C_in the detector's 10 pF with the core's capacitance at ``sum``. The pedestal is the step of a single-ended output and is never part of a read. The same bench runs one low-range window of 10 pA for 1 ms on the transistors, with bench-driven controls, reads it through the ADC load, and prints the model's read times the ADC's gain less the transistors' read as ``err_mv`` (row ``model_agreement``, 0.007 to 0.015 mV in the CI run of d8c722b). The records too long for CI, such as the read error from 1 pA to 10 nA in both ranges and against the window length from 10 us to 10 ms, are in ``doc/model_records.rst``.
 
 .. image:: read_error.png
 
@@ -226,16 +228,38 @@ with the leakage I_leak from the core's junctions less the OTA offset over the 1
 
 .. image:: pedestal_corners.png
 
-Layout of the core
-------------------
+Layout
+------
 
 .. image:: core_layout.png
 
-The switch-and-capacitor core is drawn by ``layout/core.py`` with the kit's PCells and measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, with C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on ``vss``. The seven high-range units share p1 on TopMetal1 and ``out`` on Metal5. A ``vss`` guard on TopMetal1 fences C0 from the p1 plates, and ``sum`` leaves on TopMetal1 between the guard and the spare dummy, so the parasitic from ``sum`` to ``out`` and p1 is 2.48 fF (row ``sum_coupling`` of ``signoff/core.toml``, extracted, CI run of commit 4121b02). The ten switch transistors stand in one row left of the array inside a substrate-tie ring. The core passes the kit's DRC and LVS, and every channel bench that contains it simulates its extracted netlist. The OTA, bias, follower and level shifters are not drawn yet, so their figures come from their schematics. The sequencer has been placed and routed by the kit's stock flow for its timing rows only, and no layout of the whole channel exists.
+The core, the OTA and the follower are drawn, each by a klayout.db script of its own with the kit's PCells, and each passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own. Every bench of the channel simulates them extracted. The bias and the level shifters are not drawn yet, so their figures come from their schematics, and no layout of the whole channel exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Block
+     - Size
+     - Placement
+   * - core
+     - 249 x 168 um
+     - eight cap_cmim units in a 3 x 3 array at a 34 um pitch, C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on ``vss``. A ``vss`` guard on TopMetal1 fences C0 from the p1 plates, so the parasitic from ``sum`` to ``out`` and p1 is 2.48 fF. The ten switch transistors stand in one row inside a substrate-tie ring
+   * - ``ota_core``
+     - 134 x 98 um
+     - the input pair as two units a side of eight 31.25 um fingers in A B B A with end dummies, in its own well tied to ``tail``, the folding sinks interdigitated, the mirrors and cascodes in pairs
+   * - ``gain_boost``
+     - 27 x 42 um
+     - one cell, placed twice by the OTA, mirrored
+   * - ``follower``
+     - 115 x 54 um
+     - the reference in the middle of its eight source units with end dummies, the follower PMOS in its own well tied to ``vout``, both rppd resistors between dummy strips, and the 2 pF filter cmim
+
+The channel simulates the OTA and the follower with each transistor's fingers merged into one device, every extracted capacitor kept. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
 
 Open items
 ----------
 
-Every row of the specification is met at every corner in the CI run of commit 4121b02, and ``signoff/core.toml`` is signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
+Every row of the specification is met at every corner in the CI run of d8c722b, and ``signoff/core.toml``, ``signoff/ota.toml`` and ``signoff/follower.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
 
-The figures of the OTA, bias, follower and level shifters come from their schematics, since only the core is drawn. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.
+The figures of the bias and the level shifters come from their schematics, since they are not drawn yet. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

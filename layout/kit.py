@@ -197,3 +197,42 @@ def finger_group(drawing, kind, width, length, units, x, y, side, metal):
     far = y + side * (0.79 + LANE_PITCH * (len(lane_nets) - 1) + 0.21) if lane_nets else y
     outline = db.DBox(min(taken + [x]) - 0.2, min(origin_y, far), max(taken + [cursor + 0.3]) + 0.2, max(origin_y + width, far))
     return points, outline
+
+
+def enclose(outlines, margin):
+    """one box around the outlines, grown by margin and rounded to 10 nm"""
+    whole = db.DBox()
+    for outline in outlines:
+        whole += outline
+    whole = whole.enlarged(margin, margin)
+    return db.DBox(*(round(value, 2) for value in (whole.left, whole.bottom, whole.right, whole.top)))
+
+
+def row(drawing, groups, x, y, side, metal, kind, gap):
+    """finger groups side by side from x, each (width, length, units); returns their points and outlines"""
+    points, outlines = [], []
+    for width, length, units in groups:
+        group_points, outline = finger_group(drawing, kind, width, length, units, x, y, side, metal)
+        points += group_points
+        outlines.append(outline)
+        x = outline.right + gap
+    return points, outlines
+
+
+def verticals_to_tracks(drawing, verticals, track_y):
+    """each (net, x, y) of the pmos row up or down to its Metal4 track on Metal3, of the nmos row on Metal5
+
+    Returns the lines as (net, x, low, high) by row, and refuses two nets whose lines would touch.
+    """
+    lines = {"pmos": [], "nmos": []}
+    for kind, metal, (lower, upper) in (("pmos", METAL3, (2, 3)), ("nmos", METAL5, (3, 4))):
+        for net, x, y in verticals[kind]:
+            ty = track_y[net]
+            drawing.box(metal, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
+            column(drawing, x, ty, lower, upper)
+            lines[kind].append((net, x, min(y, ty), max(y, ty)))
+        for k, (net, x, low, high) in enumerate(lines[kind]):
+            for other, x2, low2, high2 in lines[kind][k + 1:]:
+                if other != net and abs(x - x2) < 0.62 and low < high2 + 0.3 and low2 < high + 0.3:
+                    raise LayoutError(f"{kind} verticals of {net} and {other} collide near x = {x:.2f}")
+    return lines

@@ -1,10 +1,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METAL3, METAL4, METAL5, NWELL, THICKOX, Drawing, LayoutError, column, finger_group, tie_ring  # noqa: E402
+from kit import METAL4, NWELL, THICKOX, Drawing, LayoutError, column, enclose, tie_ring, verticals_to_tracks  # noqa: E402
+from kit import row as kit_row  # noqa: E402
 
 output = globals().get("output", "build/layout/ota_core.gds")
 
@@ -28,22 +27,9 @@ verticals = {"pmos": [], "nmos": []}
 
 
 def row(groups, start, y, side, metal, kind):
-    x = start
-    outlines = []
-    for width, length, units in groups:
-        points, outline = finger_group(drawing, kind, width, length, units, x, y, side, metal)
-        verticals["pmos" if side < 0 else "nmos"] += points
-        outlines.append(outline)
-        x = outline.right + GAP
+    points, outlines = kit_row(drawing, groups, start, y, side, metal, kind, GAP)
+    verticals["pmos" if side < 0 else "nmos"] += points
     return outlines
-
-
-def enclose(outlines, margin):
-    whole = db.DBox()
-    for outline in outlines:
-        whole += outline
-    whole = whole.enlarged(margin, margin)
-    return db.DBox(*(round(value, 2) for value in (whole.left, whole.bottom, whole.right, whole.top)))
 
 
 # pmos in the vdd well
@@ -99,17 +85,7 @@ for ring, tap, net in ((vdd_box, "ntap1", "vdd"), (pair_box, "ntap1", "tail"), (
         verticals["nmos"].append((net, ring.left + 0.5, ring.top - 0.5))
 
 # verticals to the tracks
-lines = {"pmos": [], "nmos": []}
-for kind, metal, (lower, upper) in (("pmos", METAL3, (2, 3)), ("nmos", METAL5, (3, 4))):
-    for net, x, y in verticals[kind]:
-        ty = track_y[net]
-        box(metal, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
-        column(drawing, x, ty, lower, upper)
-        lines[kind].append((net, x, min(y, ty), max(y, ty)))
-    for k, (net, x, low, high) in enumerate(lines[kind]):
-        for other, x2, low2, high2 in lines[kind][k + 1:]:
-            if other != net and abs(x - x2) < 0.62 and low < high2 + 0.3 and low2 < high + 0.3:
-                raise LayoutError(f"{kind} verticals of {net} and {other} collide near x = {x:.2f}")
+lines = verticals_to_tracks(drawing, verticals, track_y)
 
 # tracks and port labels
 span = {}

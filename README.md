@@ -2,7 +2,7 @@
 
 wolframcup is one channel of a dual-range gated charge integrator on IHP SG13G2 that reads a tungsten Faraday cup at picoampere level. The detector current flows into a summing node held at a 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and eight units in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower drives the ADC sampling load, a beta-multiplier bias feeds the OTA and the follower, and a 1.2 V SystemVerilog sequencer drives every switch through level shifters. The analog path uses 3.3 V sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C.
 
-This is release 0.3. The whole channel is hand-written transistor-level SPICE, and the switch-and-capacitor core is drawn by a klayout.db script (`layout/core.py`), passed through the kit's DRC, Magic extraction and netgen LVS, and simulated as its extracted netlist in every bench of the channel that contains it. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
+This is release 0.4. The whole channel is hand-written transistor-level SPICE. The switch-and-capacitor core, the OTA (two leaves, `ota_core` and `gain_boost`) and the output follower are drawn by klayout.db scripts of their own (`layout/core.py`, `layout/ota_core.py`, `layout/gain_boost.py`, `layout/follower.py`) that share `layout/kit.py`. Each drawn block passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own, and every bench of the channel simulates it extracted. The bias and the level shifters are still schematics, and are drawn in the next release. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                  vref 1.5 V ───────────────┬──────────────────┐
@@ -20,77 +20,112 @@ This is release 0.3. The whole channel is hand-written transistor-level SPICE, a
 
 ## Results
 
-Every figure below comes from the CI run of commit 4121b02 (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. `signoff/core.toml` ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with every row met and one planted fault entry open as a listed miss (Planted faults below). The Core column says how the switch-and-capacitor core was simulated: as the netlist extracted from `build/layout/core.gds`, or not at all where the bench holds other blocks alone. The other blocks are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
+Every figure below comes from the CI run of commit d8c722b (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml`, `signoff/follower.toml`, `signoff/ota.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The core, follower and OTA configurations ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with every row met and one planted fault entry open as a listed miss (Planted faults below). The Layout column says which drawn blocks the bench holds as extracted netlists. The channel benches simulate the core as Magic extracts it and the OTA and the follower with each transistor's fingers merged (Merged and Magic's netlists below). The bias, the level shifters and the kit's 1.2 V cells are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
 
-| Row | Bench | Core | Limit | tt | slow | fast | Status |
+| Row | Bench | Layout | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
-| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | extracted | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.95 fC | 9.05 fC | 11.04 fC | met |
-| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | extracted | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.92 fC | 9.01 fC | 10.98 fC | met |
-| leakage, low range, 85 C | leakage | extracted | within 2 pA | -0.0040 pA | -0.0068 pA | -0.0086 pA | met |
-| leakage, core alone, 85 C (`signoff/core.toml`) | core_leakage | extracted | within 2 pA | -0.0177 pA | -0.0259 pA | -0.0066 pA | met |
-| pedestal (stretch: within 2 fC), 30 samples | pedestal | extracted | within 10 fC | -1.31 to -1.08 fC | | | met, stretch met |
-| range_ratio, 30 samples | ratio | extracted | 7.92 to 8.08 | 8.0055 to 8.0234 | | | met |
-| inl, 10 nA for 100 us | inl | extracted | at most 0.15 % | 0.0018 % | 0.00073 % | 0.0045 % | met |
-| wake, `en` to `vout` within 1 mV, either range | wake | extracted | at most 2 us | 0.972 us | 1.114 us | 0.854 us | met |
-| noise at `vout` | noise | extracted | at most 0.5 mV | 0.339 mV | 0.273 mV | 0.400 mV | met |
-| active_current | supply | extracted | at most 400 uA at tt | 285 uA | | | met |
-| powerdown_current, 85 C (stretch) | supply | extracted | at most 0.5 uA | 0.0072 uA | 0.00090 uA | 0.048 uA | met |
-| phase_margin, worst integrator loop | loop | extracted | at least 60 deg | 75.4 deg | 75.1 deg | 74.5 deg | met |
+| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | core, OTA, follower | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.96 fC | 9.05 fC | 11.04 fC | met |
+| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | core, OTA, follower | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.92 fC | 9.01 fC | 10.98 fC | met |
+| leakage, low range, 85 C | leakage | core, OTA, follower | within 2 pA | -0.011 pA | -0.014 pA | -0.015 pA | met |
+| leakage, core alone, 85 C (`signoff/core.toml`) | core_leakage | core | within 2 pA | -0.0177 pA | -0.0259 pA | -0.0066 pA | met |
+| pedestal (stretch: within 2 fC), 30 samples | pedestal | core, OTA, follower | within 10 fC | -1.31 to -1.08 fC | | | met, stretch met |
+| range_ratio, 30 samples | ratio | core, OTA, follower | 7.92 to 8.08 | 8.0055 to 8.0234 | | | met |
+| inl, 10 nA for 100 us | inl | core, OTA, follower | at most 0.15 % | 0.0018 % | 0.00071 % | 0.0044 % | met |
+| wake, `en` to `vout` within 1 mV, either range | wake | core, OTA, follower | at most 2 us | 1.007 us | 1.173 us | 0.874 us | met |
+| noise at `vout` | noise | core, OTA, follower | at most 0.5 mV | 0.335 mV | 0.271 mV | 0.394 mV | met |
+| active_current | supply | core, OTA, follower | at most 400 uA at tt | 285 uA | | | met |
+| powerdown_current, 85 C (stretch) | supply | core, OTA, follower | at most 0.5 uA | 0.0071 uA | 0.00086 uA | 0.047 uA | met |
+| phase_margin, worst integrator loop | loop | core, OTA, follower | at least 60 deg | 75.8 deg | 75.3 deg | 75.1 deg | met |
 | bias_startup | startup | none | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| model_agreement: model less transistors, 10 pA for 1 ms, low range | model | extracted | within 0.5 mV | -0.033 mV | -0.024 mV | -0.033 mV | met |
+| model_agreement: model less transistors, 10 pA for 1 ms, low range | model | core, OTA, follower | within 0.5 mV | 0.0073 mV | 0.0066 mV | 0.0153 mV | met |
 | sequencer_bench: failed checks | seq_bench (Icarus) | none | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after `rst_n` | seq_reset (Icarus) | none | 0 | 0 | | | met |
 | sequencer_route: violations after detailed routing | seq_flow | none | 0 | 0 | | | met |
 | sequencer_setup: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 8.20 ns | | | met |
 | sequencer_hold: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 0.198 ns | | | met |
-| model_leakage (project): the model's leakage, low range, 85 C | model | extracted | within 2 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
-| model_leakage_high (project): the same, high range | model | extracted | within 2 pA | -0.054 pA | -0.057 pA | -0.042 pA | met |
-| model_leakage_budget (project): the model's leakage, low range, 85 C | model | extracted | within 0.5 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
-| leakage_high (project): high range, 85 C | leakage | extracted | within 2 pA | -0.033 pA | -0.085 pA | -0.020 pA | met |
-| boost_phase_margin (project): worst gain-boost loop | loop | extracted | at least 60 deg | 79.6 deg | 79.2 deg | 79.8 deg | met |
-| wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | extracted | at most 2 us | 1.501 us | 1.501 us | 1.501 us | met |
-| wake_level (project): `vout` less its settled level as the reset opens | wake | extracted | within 1 mV | -0.0056 mV | -0.043 mV | -0.0006 mV | met |
-| sum_coupling (project, `signoff/core.toml`): `sum` to `out` and p1 | coupling | extracted | at most 3 fF | 2.48 fF | | | met |
-| noise_operating_point (project) | noise | extracted | 1 | 1 | 1 | 1 | met |
-| ratio_resolution (project): 1% more low-range charge | ratio | extracted | 0.9 to 1.1 % at tt | 1.0000 % | | | met |
-| ota_gain_floor (project), `out` 0.35 to 1.55 V | ota_gain | none | at least 80 dB | 97.6 dB | 104.0 dB | 87.2 dB | met |
-| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV | follower | none | at most 100 ns | 47.9 ns | 63.3 ns | 34.0 ns | met |
-| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | extracted | 95 to 105 fC at tt | 99.61 fC | | | met |
-| regate_residual (project): 8 pC then a 16-clock reset | regate | extracted | within 1 mV | -0.0000014 mV | -0.0000022 mV | -0.000016 mV | met |
+| model_leakage (project): the model's leakage, low range, 85 C | model | core, OTA, follower | within 2 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
+| model_leakage_high (project): the same, high range | model | core, OTA, follower | within 2 pA | -0.054 pA | -0.057 pA | -0.042 pA | met |
+| model_leakage_budget (project): the model's leakage, low range, 85 C | model | core, OTA, follower | within 0.5 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
+| leakage_high (project): high range, 85 C | leakage | core, OTA, follower | within 2 pA | -0.027 pA | -0.094 pA | -0.038 pA | met |
+| boost_phase_margin (project): worst gain-boost loop | loop | core, OTA, follower | at least 60 deg | 79.8 deg | 79.4 deg | 80.0 deg | met |
+| wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | core, OTA, follower | at most 2 us | 1.501 us | 1.501 us | 1.501 us | met |
+| wake_level (project): `vout` less its settled level as the reset opens | wake | core, OTA, follower | within 1 mV | -0.0055 mV | -0.042 mV | -0.0008 mV | met |
+| train_read_error (project): six windows at the shortest spacing, worst read against its charge | train | core, OTA, follower | within 0.1 % | 0.0023 % | 0.0016 % | 0.0026 % | met |
+| sum_coupling (project, `signoff/core.toml`): `sum` to `out` and p1 | coupling | core | at most 3 fF | 2.48 fF | | | met |
+| noise_operating_point (project) | noise | core, OTA, follower | 1 | 1 | 1 | 1 | met |
+| ratio_resolution (project): 1% more low-range charge | ratio | core, OTA, follower | 0.9 to 1.1 % at tt | 1.0000 % | | | met |
+| ota_gain_floor (project), `out` 0.35 to 1.55 V, also `signoff/ota.toml` | ota_gain | OTA | at least 80 dB | 97.9 dB | 104.1 dB | 87.0 dB | met |
+| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV, also `signoff/follower.toml` | follower | follower | at most 100 ns | 48.8 ns | 63.5 ns | 35.1 ns | met |
+| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | core, OTA, follower | 95 to 105 fC at tt | 99.62 fC | | | met |
+| regate_residual (project): 8 pC then a 16-clock reset | regate | core, OTA, follower | within 1 mV | 0.0000004 mV | -0.00010 mV | -0.000081 mV | met |
 
-The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows of the channel and the core differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. The model's leakage is the core's current into `sum` with `out` at the reset level, less the OTA offset over the detector's 100 GOhm. Every row of the specification is met at every corner.
+The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows of the channel and the core differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. The model's leakage is the core's current into `sum` with `out` at the reset level, less the OTA offset over the detector's 100 GOhm. The block benches `ota_gain` and `follower` take their bias current from the bias cell, as the channel does. Every row of the specification is met at every corner.
+
+### Output range
+
+The `inl` bench integrates 1 pC (10 nA for 100 us) in the low range and prints `vout` at the reset level and at its lowest. An ADC on `vout` must take this range, with mismatch and the pedestal on top.
+
+| `vout` (CI run of d8c722b) | tt | slow | fast |
+|---|---|---|---|
+| at the reset level | 2.283 V | 2.370 V | 2.206 V |
+| after 1 pC, low range | 1.291 V | 1.467 V | 1.105 V |
+| swing for 1 pC | 0.992 V | 0.903 V | 1.101 V |
+
+### Window train
+
+The `train` bench runs the sequencer in ngspice through six windows at the shortest spacing: `gate` is raised again during each HOLD, so every reset lasts its minimum of 16 clocks, and `range_hi` moves in the middle of each window, so every reset changes the range. Each window integrates a 1.3 us beam of 0.35 uA (low range) or 2.8 uA (high range), about 0.45 V at `vout`. The bench compares each read of `vout` with the beam's charge over the capacitance that the same window's ramp shows, and prints the same comparison through the bench ADC (`adc_read_error_pct`, 0.32 to 0.38 %), whose sampling switch adds a gain of its own (Error model below). In release 0.3 a train of this kind stopped the solver at tt and fast. The cause was the 100 ps edges of the XSPICE bridges between the co-simulated sequencer and the channel, which now take 1 ns ([doc/failures.rst](doc/failures.rst), window train stopped by the sequencer's output edges).
 
 ## Error model
 
-`model/` is a Python package (numpy, scipy) whose functions follow the equations of a read. A double-sampled read of a charge Q over a window T is G_fol (Q + I_leak T) / C_f / (1 + (C_in + C_f) / (A C_f)), with the feedback capacitance C_f, the leakage I_leak, the OTA gain A and the follower gain G_fol measured at the corner, and C_in the detector's 10 pF with the core's own capacitance at `sum`. The reset pedestal is the step of a single-ended output and is never added to a read, where it cancels. The output noise is the `.noise` spectrum at `vout`, integrated from 1 kHz to 10 MHz.
+`model/` is a Python package (numpy, scipy) whose functions follow the equations of a read. A double-sampled read of a charge Q over a window T is G_fol (Q + I_leak T) / C_f / (1 + (C_in + C_f) / (A C_f)), with the feedback capacitance C_f, the leakage I_leak, the OTA gain A and the follower gain G_fol measured at the corner, and C_in the detector's 10 pF with the core's own capacitance at `sum`. The same read as the bench's ADC holds it carries one more factor, G_adc, because the charge that the ADC's sampling switch leaves on its 2 pF as it opens grows with the level. The reset pedestal is the step of a single-ended output and is never added to a read, where it cancels. The output noise is the `.noise` spectrum at `vout`, integrated from 1 kHz to 10 MHz.
 
-The `model` bench of `signoff/wolframcup.toml` is one command (`python3 -m model.bench`) that lists the channel's blocks in `cell` and simulates them through signoff's header and netlist at each corner: the extracted core alone (capacitance of each range, capacitance at `sum`, leakage of each range), the OTA on its own bias (gain and offset at the reset level), the follower on its own bias (gain and offset), the channel's pedestal in each range, and the channel's `.noise` spectrum. Beside them it runs one low-range window of 10 pA for 1 ms on the transistors, with the extracted core and controls from bench sources, and reads it through the ADC load as the proof does. It prints the model's read less the transistors' as `err_mv`, and the model's leakage, which the rows `model_leakage` and `model_leakage_budget` judge again at 85 C, because the agreement row cannot see a fault that moves the model and the transistors together. Each run writes its parameters to `parameters.json` in its run folder. The slow run took 1.2 minutes with five other model runs sharing the cores, and the bench has 5 minutes.
+The `model` bench of `signoff/wolframcup.toml` is one command (`python3 -m model.bench`) that lists the channel's leaves in `cell` and simulates them through signoff's header and netlist at each corner: the extracted core alone (capacitance of each range, capacitance at `sum`, leakage of each range), the OTA on its own bias (gain and offset at the reset level), the follower on its own bias (gain and offset), the follower into the bench's ADC load sampled at two levels 10 mV apart (G_adc), the channel's pedestal in each range, and the channel's `.noise` spectrum. Beside them it runs one low-range window of 10 pA for 1 ms on the transistors, with controls from bench sources, and reads it through the ADC load as the proof does. It prints the model's read through the ADC less the transistors' as `err_mv`, and the model's leakage, which the rows `model_leakage` and `model_leakage_budget` judge again at 85 C, because the agreement row cannot see a fault that moves the model and the transistors together. Each run writes its parameters to `parameters.json` in its run folder. The slow run took about one minute in the CI run, and the bench has 5 minutes.
 
-| Parameter (CI run of 4121b02, block runs) | tt 27 C | slow -40 C | fast 85 C |
+| Parameter (CI run of d8c722b, block runs) | tt 27 C | slow -40 C | fast 85 C |
 |---|---|---|---|
 | low-range capacitance | 1.0066 pF | 1.1064 pF | 0.9068 pF |
 | high-range capacitance | 8.067 pF | 8.865 pF | 7.269 pF |
-| OTA gain at the reset level | 110.4 dB | 111.1 dB | 110.4 dB |
+| OTA gain at the reset level | 110.5 dB | 111.2 dB | 110.5 dB |
 | follower gain | 0.9989 | 0.9990 | 0.9988 |
-| pedestal at `vout`, low range | 1.185 mV (-1.19 fC) | 0.578 mV (-0.64 fC) | 1.916 mV (-1.74 fC) |
-| model read of 10 pA for 1 ms, low range | 9.919 mV | 9.027 mV | 11.008 mV |
-| transistor read of the same window | 9.952 mV | 9.052 mV | 11.041 mV |
+| bench ADC gain G_adc | 1.0036 | 1.0031 | 1.0039 |
+| pedestal at `vout`, low range | 1.186 mV (-1.20 fC) | 0.579 mV (-0.64 fC) | 1.918 mV (-1.74 fC) |
+| model read of 10 pA for 1 ms, low range, through the ADC | 9.955 mV | 9.056 mV | 11.051 mV |
+| transistor read of the same window | 9.948 mV | 9.049 mV | 11.036 mV |
 
-The model reads 0.3% low at every corner. That is 0.03 mV against the row's 0.5 mV, and its source was not looked into further. `make records RUN=... LABEL=...` turns the parameters of one run into [doc/model_records.rst](doc/model_records.rst): the read error from 1 pA to 10 nA in both ranges, the error against the window length from 10 us to 10 ms, the noise and the pedestal per range at each corner, each labelled as a model figure. The committed page and plots come from the CI run of 4121b02.
+In release 0.3 the model read 0.3% low at every corner. The window train showed why: reads through the bench ADC are 0.3 to 0.4% larger than the same reads of `vout`, from the ADC switch's charge, and the model had no such term. With G_adc the model reads 0.07 to 0.14% high. `make records RUN=... LABEL=...` turns the parameters of one run into [doc/model_records.rst](doc/model_records.rst): the read error from 1 pA to 10 nA in both ranges, the error against the window length from 10 us to 10 ms, the noise and the pedestal per range at each corner, each labelled as a model figure. These records are reads of `vout`, without the bench ADC. The committed page and plots come from the CI run of d8c722b.
 
 ## Sequencer
 
 `rtl/sequencer.sv` is synthesisable SystemVerilog. Its clock gate is a module of its own (`rtl/clock_gate.sv`, a latch and an AND for simulation), which the flow replaces with the kit's clock-gating cell sg13g2_lgcp_1.
 
-- `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
+- `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run of d8c722b it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
 - `seq_reset` (`benches/seq_reset.sv`, Icarus) asserts `rst_n` in 300 seeded trials with the inputs at random levels, from power-up in the first, and counts unknown outputs from then on. It sampled 623,056 outputs with no unknown.
-- `seq_flow` (`python3 -m wolframcup.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
+- `seq_flow` (`python3 -m wolframcup.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run of d8c722b the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
 
 The proof and wake decks still simulate the RTL through d_cosim, not the routed netlist.
 
-## Schematic and extracted core
+## Merged and Magic's netlists
 
-The main figures with the core as its schematic and as its extracted layout, from `make compare` in release 0.2, whose circuits this release leaves as they were (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C.
+Magic extracts a multi-finger transistor as one device a finger, which took the OTA leaf `ota_core` to 80 devices and the follower to 28. `python3 -m layout.fingers` merges the fingers of each transistor in Magic's netlist into one device with `ng`, the junction areas and perimeters summed and every extracted capacitor kept, and `make` writes `build/merged/CELL.spice` for `ota_core`, `gain_boost` and `follower` (29, 7 and 12 devices). `signoff/wolframcup.toml` gives those files to signoff through the `extracted` key, which checks them against the schematic and against Magic's capacitance. The configurations of the blocks alone (`signoff/ota.toml`, `signoff/follower.toml`) judge Magic's own netlists. Parallel units with the same nets, such as the eight source units of the follower, merge into one device too, so a mismatch sample draws once for them where Magic's netlist draws once a finger.
+
+The comparison was run once at tt with nominal devices (`signoff sim CONFIG BENCH --corner tt`, with `signoff/wolframcup.toml` for the merged column and a copy without the `extracted` keys for Magic's), while other runs shared the 8 cores. The leakage runs are at 85 C.
+
+| Figure | Bench | merged | Magic's |
+|---|---|---|---|
+| low-range read, 10 pA for 1 ms | proof | 9.956 fC | 9.919 fC |
+| high-range read, 10 pA for 1 ms | proof | 9.919 fC | 9.882 fC |
+| CPU time of the proof run | proof | 780 s | 1104 s |
+| pedestal, nominal sample | pedestal | -1.1952 fC | -1.1951 fC |
+| low-range capacitance | pedestal | 1.0077 pF | 1.0078 pF |
+| leakage, low range | leakage | -0.0108 pA | -0.0482 pA |
+| leakage, high range | leakage | -0.0274 pA | -0.0692 pA |
+| model less transistors, 10 pA for 1 ms | model | 0.0073 mV | 0.0435 mV |
+
+The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. It sits in the input pair's fingers. Magic's netlist with only the `inn` side of the pair merged reads -0.0108 pA in the low range, as the merged netlist does. Neither form draws a gate current above 1e-16 A at an operating point of the OTA alone or in a transient of the pair's devices alone, at 27 C and 85 C, and raising the solver's tolerances tenfold and a hundredfold did not move either read, so the cause was not found. The difference is 2% of the 2 pA leakage row and 8% of the 0.5 pA budget, and every row is met with either netlist where it was run. A scratch cell of a few multi-finger devices showed the same drain current and gate capacitance in both forms and a drain and source capacitance up to 16% apart, which the PSP model's bulk and well resistances, scaled by `ng`, explain in part.
+
+## Schematic and extracted core (release 0.2)
+
+The main figures with the core as its schematic and as its extracted layout, from `make compare` in release 0.2, with the OTA and the follower as schematics (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C. This release did not run it again. Release 0.5 runs it with every block drawn.
 
 | Figure | Bench | tt, schematic | tt, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|
@@ -109,7 +144,7 @@ The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 
 
 ## Mismatch at slow and fast
 
-In release 0.2, `make mismatch` ran four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core). This release did not run it again. Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
+In release 0.2, `make mismatch` ran four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core, the other blocks as schematics). This release did not run it again. Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
 
 | Figure | Bench | Limit | slow | fast |
 |---|---|---|---|---|
@@ -120,37 +155,41 @@ In release 0.2, `make mismatch` ran four benches with the 30 fixed-seed mismatch
 
 ## Crossings
 
-In release 0.2, `make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run. The model bench and the sequencer's benches were not run at the crossings.
+In release 0.2, `make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run. The model bench and the sequencer's benches were not run at the crossings. This release did not run the crossings again. The block benches then took their bias current from a source set by the supply, and they now take it from the bias cell. Release 0.5 runs the crossings on the drawn blocks.
 
-## Drawn core
+## Drawn blocks
 
 ![drawn layout of the core](doc/core_layout.png)
 
+Each drawn block is a klayout.db script in `layout/` that places the kit's PCells and draws its own wiring, with the layers, via stacks, tie rings and finger groups of `layout/kit.py`. Every transistor that a script places is measured as drawn, finger by finger, against the w/ng and l that it asked for, since the kit's PCells can draw a broken device without an error. `make` writes `build/layout/CELL.gds` for each.
+
 The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on `vss`. The seven high-range units share p1 on TopMetal1 and `out` on Metal5. A `vss` guard on TopMetal1 fences C0 from the p1 plates, and `sum` leaves on TopMetal1 between the guard and the spare dummy. The ten switch transistors stand in one row left of the array inside a substrate-tie ring, with TG1 and TGa nearest the `sum` track, and the PMOS of TG1, TGa and TGb each in its own n-well tied to `vref`.
 
-`signoff run signoff/core.toml` passes the kit's DRC, LVS and extraction, and judges the core alone against the leakage row at 85 C and the coupling row of the project. `python3 -m wolframcup.kit_rules build/layout/core.gds core --check`, run by `make test`, measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal.
+`ota_core` has a PMOS row above a routing channel and an NMOS row below it. Each side of the input pair is two units of eight 31.25 um fingers in an A B B A row with a dummy finger at each end, in an n-well of its own tied to `tail` by a ring, so that no part of the pair is more than 20 um from a well tie (LU.a). The two folding sinks are four units each, interdigitated A B B A A B B A, the top mirror shares its source, and the cascode pairs sit side by side. `gain_boost` is one small cell whose port tracks run its whole width, so that the parent places it twice, mirrored, with each port reached from the same side. `follower` has the reference `xdio` in the middle of its eight source units with a dummy at each end, the reference's cascode, the output cascode and the power-down device in one well on `vdd`, the follower PMOS in its own well tied to `out`, both rppd resistors between dummy strips, and the 2 pF cmim of the cascode filter.
 
-| Figure | Source | Limit | Value |
-|---|---|---|---|
-| leakage into `sum`, core alone, 85 C | core_leakage, extracted | within 2 pA | -0.0066 to -0.0259 pA |
-| `sum` to `out` and to p1, cap_cmim left out | coupling, extracted | at most 3 fF | 2.48 fF (2.32 and 0.16) |
-| farthest N+ from a substrate tie (LU.b) | kit_rules, drawn | at most 20 um | 3.5 um |
-| smallest margin beside wide metal | kit_rules, drawn | at least 0 | 0.36 um |
+| Block | Size | Devices (Magic, merged) | Wiring (Magic) | Configuration and row | LU.b, farthest N+ | Margin beside wide metal |
+|---|---|---|---|---|---|---|
+| core | 249 x 168 um | 35 (10 MOS, 25 cmim), not merged | 233 fF | `signoff/core.toml`, leakage and sum_coupling | 3.5 um | 0.36 um |
+| ota_core | 134 x 98 um | 80, 29 | 757 fF | `signoff/ota.toml`, ota_gain_floor | 16.7 um | 0.16 um |
+| gain_boost | 27 x 42 um | 7, 7 | 66 fF | `signoff/ota.toml` | 4.1 um | 0.16 um |
+| follower | 115 x 54 um | 28, 12 | 255 fF | `signoff/follower.toml`, adc_settling | no N+ outside a well | 0.36 um |
+
+Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of d8c722b and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 87.0 dB against 80 dB) and the follower's settling (48.8, 63.5 and 35.1 ns against 100 ns). `make test` runs `python3 -m wolframcup.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
-| Fault | Configuration | Patch | Must fail | Result in the CI run of 4121b02 |
+| Fault | Configuration | Patch | Must fail | Result in the CI run of d8c722b |
 |---|---|---|---|---|
 | C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught |
-| gain-boost compensation left out | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` | row `boost_phase_margin` | caught, 42.1 to 43.8 deg |
+| gain-boost compensation left out, in the schematic and the layout script of `gain_boost` | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` (GDS and merged netlist rebuilt) | row `boost_phase_margin` | caught, 49.0 to 50.0 deg |
 | noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught |
 | s3 closing in the clock where the reset opens | `signoff/wolframcup.toml` | `tests/faults/overlap_s3.patch` | row `sequencer_bench` | caught, 1436 failed checks |
 | wells of the TG1 and TGa PMOS at `vdd`, in the schematic and the layout script | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage` (2 pA) | not caught, listed miss: the model's leakage reads 0.43 to 1.15 pA |
 | the same patch | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage_budget` (0.5 pA) | caught at tt and fast, 0.54 and 1.15 pA |
 
-The well fault was meant to take the model's leakage past the specification's 2 pA, as the design review had worked out (3.4 pA at fast, 85 C, from the sizes of the first cut). On the extracted core it reaches 1.15 pA at fast, 85 C, and the schematic of the same slip reads 2.2 pA, because the kit's HV PMOS model takes a shorter gate overlap for post-layout devices. The entry against the 2 pA row stays in the configuration and in `signoff/pending` as a listed miss, and a second entry with the same patch fails the model's leakage budget of 0.5 pA. With the patch the agreement row stays met (-0.026 mV at fast, in `signoff sim signoff/wolframcup.toml model --corner fast` on a patched copy), which shows why the model's leakage needs a row of its own. [doc/failures.rst](doc/failures.rst) has the details.
+The well fault was meant to take the model's leakage past the specification's 2 pA, as the design review had worked out (3.4 pA at fast, 85 C, from the sizes of the first cut). On the extracted core it reaches 1.15 pA at fast, 85 C, and the schematic of the same slip reads 2.2 pA, because the kit's HV PMOS model takes a shorter gate overlap for post-layout devices. The entry against the 2 pA row stays in the configuration and in `signoff/pending` as a listed miss, and a second entry with the same patch fails the model's leakage budget of 0.5 pA. With the patch the agreement row stayed met in release 0.3 (-0.026 mV at fast, in `signoff sim signoff/wolframcup.toml model --corner fast` on a patched copy), which shows why the model's leakage needs a row of its own. [doc/failures.rst](doc/failures.rst) has the details.
 
 ## Running
 
@@ -158,11 +197,11 @@ The main job is the proof at the typical corner, which runs the sequencer in ngs
 
     make proof
 
-The tests are the unit tests of the measurement code, the model, the sequencer benches' wrapper and the flow's report reading, the kit-rule measurement of the drawn core, then the whole sign-off on every configuration in `signoff/`:
+The tests are the unit tests of the measurement code, the model, the finger merge, the sequencer benches' wrapper and the flow's report reading, the kit-rule measurement of every drawn block, then the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing, builds the sequencer and the layout and runs `make test`. The CI run of 4121b02 took 1218 s on 8 cores, most of it the proof at the slow corner.
+`make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The slow proof took 17.6 minutes of it, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
@@ -184,14 +223,14 @@ The project needs these tools on the machine:
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a block: `core`, `ota`, `bias`, `lshift`, `follower`, and the analog top `channel` |
-| `layout/` | the layout script of the core and its plot |
+| `circuits/` | one subcircuit a block: `core`, `ota_core` and `gain_boost` under their parent `ota`, `bias`, `lshift`, `follower`, and the analog top `channel` |
+| `layout/` | one layout script a drawn block, the shared layout module `kit.py`, the finger merge of extracted netlists `fingers.py`, and the plot of the core |
 | `rtl/` | the sequencer, its clock gate and the wrapper that d_cosim loads |
 | `flow/` | the sequencer's flow configuration, constraints, the clock gate on the kit's cell and the timing session |
 | `model/` | the error model, its bench and block decks, and the records |
-| `benches/` | one ngspice deck a bench, with the shared detector and ADC fixture, and the sequencer's two Icarus benches |
+| `benches/` | one ngspice deck a bench, with the shared detector fixture, the ADC load and the co-simulated sequencer, and the sequencer's two Icarus benches |
 | `wolframcup/` | the measurement code that turns the decks' waveforms into figures, the kit-rule measurement, the coupling figure, the sequencer benches' wrapper, the flow script and the datasheet's generators |
-| `signoff/` | the sign-off configurations of the channel and the core, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | configurations for the runs outside CI, and the writer of the crossings page |
 | `tests/` | unit tests, test layouts, netlists and reports in `tests/cases/`, and the planted test bugs |
 | `doc/` | the datasheet with its generated table and plots, the model records, the design review, the design failures, the crossings and the layout plot |
@@ -204,7 +243,7 @@ The project needs these tools on the machine:
 | vddl | supply | 1.2 V | sequencer and kit buffers |
 | vref | in | 1.5 V | reference |
 | iin | in | 1.5 V | summing node, detector input |
-| vout | out | 1.4 to 2.6 V | follower output to the ADC |
+| vout | out | 1.10 to 2.37 V | follower output to the ADC: 2.21 to 2.37 V at reset over the corners, 0.90 to 1.10 V lower for 1 pC (Output range) |
 | clk | in | 1.2 V | sequencer clock, 10 MHz |
 | rst_n | in | 1.2 V | sequencer reset, asynchronous assert |
 | en | in | 1.2 V | 1 wakes the channel, 0 powers it down after the current window |
@@ -213,4 +252,4 @@ The project needs these tools on the machine:
 | sample | out | 1.2 V | 3-clock strobe after s3 closes; the ADC samples at its fall for the first read |
 | hold | out | 1.2 V | 4-clock strobe after the window; the ADC samples at its fall for the last read |
 
-A read is the output at the fall of `sample` less the output at the fall of `hold`, so the reset pedestal cancels. The beam must start after `sample` falls, which is at most 8 clocks after `gate` rises when the reset has been closed for its minimum of 16 clocks. After `hold` the reset closes automatically. After `en` rises, the reset stays closed for the wake, and with `gate` raised together with `en` it opens 1.50 us after `en` at every corner (row wake_open). The ADC load assumed in every bench is a switch of about 1 kOhm and 2 pF.
+A read is the output at the fall of `sample` less the output at the fall of `hold`, so the reset pedestal cancels. The beam must start after `sample` falls, which is at most 8 clocks after `gate` rises when the reset has been closed for its minimum of 16 clocks. After `hold` the reset closes automatically. After `en` rises, the reset stays closed for the wake, and with `gate` raised together with `en` it opens 1.50 us after `en` at every corner (row wake_open). The ADC load assumed in every bench is a switch of about 1 kOhm and 2 pF. A testbench that co-simulates the sequencer with d_cosim should give the bridges into the channel edges of 1 ns or longer (Window train).
