@@ -133,4 +133,4 @@ The project's kit-rule check refused the drawn follower with "LU.b not measured"
 Fingers of the follower PMOS
 ----------------------------
 
-The follower PMOS (200 um) was first drawn with five 40 um fingers, to keep Magic's device count low, and the kit's DRC reported LU.a, because the middle of each finger lay more than 20 um from the well ties above and below the row. Six or seven fingers put the finger width off the 10 nm grid, which the kit's PCell draws without contacts. It now has eight fingers of 25 um, and the merged netlist simulates it as one device.
+The follower PMOS (200 um) was first drawn with five 40 um fingers, to keep Magic's device count low, and the kit's DRC reported LU.a, because the middle of each finger lay more than 20 um from the well ties above and below the row. Six or seven fingers put the finger width off the 10 nm grid. It now has eight fingers of 25 um, and the merged netlist simulates it as one device.
