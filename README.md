@@ -121,7 +121,7 @@ The comparison was run once at tt with nominal devices (`signoff sim CONFIG BENC
 | leakage, high range | leakage | -0.0274 pA | -0.0692 pA |
 | model less transistors, 10 pA for 1 ms | model | 0.0073 mV | 0.0435 mV |
 
-The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. It sits in the input pair's fingers. Magic's netlist with only the `inn` side of the pair merged reads -0.0108 pA in the low range, as the merged netlist does. Neither form draws a gate current above 1e-16 A at an operating point of the OTA alone or in a transient of the pair's devices alone, at 27 C and 85 C, and raising the solver's tolerances tenfold and a hundredfold did not move either read, so the cause was not found. The difference is 2% of the 2 pA leakage row and 8% of the 0.5 pA budget, and every row is met with either netlist where it was run. A scratch cell of a few multi-finger devices showed the same drain current and gate capacitance in both forms and a drain and source capacitance up to 16% apart, which the PSP model's bulk and well resistances, scaled by `ng`, explain in part.
+The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. It sits in the input pair's fingers. Magic's netlist with only the `inn` side of the pair merged reads -0.0108 pA in the low range, as the merged netlist does, and `ota_core` as its schematic reads -0.0058 pA. Neither form draws a gate current above 1e-16 A at an operating point of the OTA alone or in a transient of the pair's devices alone, at 27 C and 85 C, and tightening the solver's tolerances tenfold and a hundredfold or lowering `gmin` to 1e-15 S did not move either figure, so the cause was not found. The difference is 2% of the 2 pA leakage row and 8% of the 0.5 pA budget, and every row is met with either netlist where it was run. A scratch cell of a few multi-finger devices showed the same drain current and gate capacitance in both forms and a drain and source capacitance up to 16% apart, which the PSP model's bulk and well resistances, scaled by `ng`, explain in part.
 
 ## Schematic and extracted core (release 0.2)
 
