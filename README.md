@@ -201,7 +201,7 @@ The tests are the unit tests of the measurement code, the model, the finger merg
 
     make test
 
-`make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs and comments only, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
+`make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs, comments, and the structure of the OTA layout scripts with the same GDS, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
