@@ -10,7 +10,15 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 # the leaves that the channel simulates with their fingers merged
 MERGED := $(patsubst %,build/merged/%.spice,ota_core gain_boost follower)
 
-all: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+all: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
+
+# the python packages of the post steps, the model and the tests, and the patch tool of the planted
+# faults, so that either of the README's commands can run first on a fresh machine
+build/setup.done: requirements.txt
+	mkdir -p build
+	command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends patch; }
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Magic's own netlists stay beside the merged ones, for comparison
 .SECONDARY: $(MERGED:build/merged/%=build/extracted/%)
@@ -21,9 +29,10 @@ build/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv rtl/sequencer_cosim.sv
 
 layout: $(LAYOUTS)
 
+# the kit's PCells write a fixed file under /tmp while they load, so two scripts at once break each other
 build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -rd output=$@.$$$$.gds -r $< && mv $@.$$$$.gds $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/wolframcup-pcells.lock klayout -zz -t -rd output=$@.$$$$.gds -r $< && mv $@.$$$$.gds $@
 
 # Magic's netlist of a drawn leaf, and the same with each transistor's fingers merged into one device
 build/extracted/%.spice: build/layout/%.gds $(wildcard circuits/*.spice)
@@ -43,8 +52,8 @@ proof: all
 
 # the sequencer through the stock flow, in build/seq_flow
 .PHONY: seq_flow
-seq_flow:
-	python3 -m wolframcup.seq_flow
+seq_flow: build/setup.done
+	python3 -m flow.seq_flow
 
 # one run outside CI, logged as build/KIND/BENCH.CORNER[.VIEW].log; $(1) configuration, $(2) more options
 # a missed row is a figure to record, so each log keeps the run's exit status and make goes on
@@ -64,7 +73,7 @@ crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 	python3 crossings/table.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
 
-build/crossings/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+build/crossings/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,crossings/wolframcup.toml,--samples 0)
 
 # 30 mismatch samples at slow and fast, run once outside CI; make -j2 mismatch
@@ -74,7 +83,7 @@ MISMATCH_LOGS := $(foreach bench,$(MISMATCH_BENCHES),$(foreach corner,slow fast,
 mismatch: $(MISMATCH_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/mismatch/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+build/mismatch/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,mismatch/wolframcup.toml,)
 
 # the main figures of the schematic and the extracted core side by side, nominal devices; make -j2 compare
@@ -84,21 +93,21 @@ COMPARE_LOGS := $(foreach bench,$(COMPARE_BENCHES),$(foreach corner,tt fast,$(fo
 compare: $(COMPARE_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 
-build/compare/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+build/compare/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,signoff/wolframcup.toml,--samples 0 $(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic))
 
 # model records and datasheet plots from one sign-off run of signoff/wolframcup.toml, outside CI
 # make records RUN=../ci-clone/build/signoff/wolframcup LABEL="the CI run of 1a2b3c4"
 RUN ?= build/signoff/wolframcup
-records:
+records: build/setup.done
 	test -n "$(LABEL)" || { echo "records: LABEL must name the run"; exit 1; }
-	python3 -m model.records $(RUN) "$(LABEL)"
-	python3 -m wolframcup.plots $(RUN) "$(LABEL)"
-	python3 -m wolframcup.datasheet $(RUN) "$(LABEL)"
+	python3 -m doc.records $(RUN) "$(LABEL)"
+	python3 -m doc.plots $(RUN) "$(LABEL)"
+	python3 -m doc.datasheet $(RUN) "$(LABEL)"
 
 test: all
 	python3 -m pytest -q tests
-	for cell in $(LAYOUT_CELLS); do python3 -m wolframcup.kit_rules build/layout/$$cell.gds $$cell --check || exit 1; done
+	for cell in $(LAYOUT_CELLS); do python3 -m layout.kit_rules build/layout/$$cell.gds $$cell --check || exit 1; done
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

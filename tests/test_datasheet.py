@@ -3,9 +3,9 @@ import json
 
 import pytest
 
-from model import params, records
+from doc import datasheet, plots, records
+from model import params
 from tests.test_model import parameters
-from wolframcup import datasheet, plots
 from wolframcup.measure import MeasureError
 
 VALUES = """row,where,value,unit,netlist

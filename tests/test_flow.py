@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from wolframcup import seq_flow
-from wolframcup.seq_flow import FlowError
+from flow import seq_flow
+from flow.seq_flow import FlowError
 
 CASES = Path(__file__).parent / "cases"
 SLACK_LOG = CASES / "seq_slack.log"

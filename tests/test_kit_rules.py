@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from wolframcup import kit_rules
-from wolframcup.kit_rules import KitRulesError
+from layout import kit_rules
+from layout.kit_rules import KitRulesError
 
 
 def write_layout(path, shapes, cell_name="core"):
@@ -226,14 +226,14 @@ def test_empty_cell(tmp_path):
 def test_command_line(tmp_path):
     path = write_layout(tmp_path / "core.gds", merge(tie(0, 0), {kit_rules.ACTIV: [(4, 0, 6, 2)]},
                                                      facing(kit_rules.METAL1, 0.5, 0.2, 5, x=20)))
-    result = subprocess.run([sys.executable, "-m", "wolframcup.kit_rules", str(path), "core"],
+    result = subprocess.run([sys.executable, "-m", "layout.kit_rules", str(path), "core"],
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["lu_b_max_um"]) == pytest.approx(4.0, abs=0.01)
     assert float(lines["wide_margin_um"]) == pytest.approx(-0.02, abs=1e-3)
 
-    result = subprocess.run([sys.executable, "-m", "wolframcup.kit_rules", str(tmp_path / "absent.gds")],
+    result = subprocess.run([sys.executable, "-m", "layout.kit_rules", str(tmp_path / "absent.gds")],
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
     assert "no such file" in result.stderr

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from wolframcup import seq_bench
-from wolframcup.seq_bench import SeqBenchError
+from benches import seq_bench
+from benches.seq_bench import SeqBenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
 def command(*arguments):
-    return subprocess.run([sys.executable, "-m", "wolframcup.seq_bench", *arguments],
+    return subprocess.run([sys.executable, "-m", "benches.seq_bench", *arguments],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -100,7 +100,7 @@ def test_endless_simulation_times_out(tmp_path):
 
 def test_reset_bench_runs(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "wolframcup.seq_bench", "seq_reset"],
+    done = subprocess.run([sys.executable, "-m", "benches.seq_bench", "seq_reset"],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[-1] == "unknowns = 0"

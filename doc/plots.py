@@ -49,7 +49,7 @@ def proof(run, label, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m wolframcup.plots")
+    parser = argparse.ArgumentParser(prog="python3 -m doc.plots")
     parser.add_argument("run", help="the out folder of a sign-off run, such as build/signoff/wolframcup")
     parser.add_argument("label", help="the run named on every plot")
     parser.add_argument("--doc", default="doc")
@@ -57,7 +57,7 @@ def main(argv=None):
     try:
         proof(args.run, args.label, Path(args.doc) / "proof.png")
     except MeasureError as error:
-        print(f"wolframcup.plots: {error}", file=sys.stderr)
+        print(f"doc.plots: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -225,7 +225,7 @@ def violations(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m wolframcup.kit_rules")
+    parser = argparse.ArgumentParser(prog="python3 -m layout.kit_rules")
     parser.add_argument("layout")
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--check", action="store_true", help="exit 1 unless both rules are measured and met")

@@ -76,7 +76,7 @@ def run(bench, root, folder, timeout=TIMEOUT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m wolframcup.seq_bench")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.seq_bench")
     parser.add_argument("bench", choices=sorted(CLOSING))
     parser.add_argument("--root", default=".", help="the project, or a copy of it")
     parser.add_argument("--log", help="read the output of a finished run instead of running the bench")
