@@ -42,9 +42,13 @@ build/merged/%.spice: build/extracted/%.spice layout/fingers.py
 	mkdir -p build/merged
 	python3 -m layout.fingers $< $@.$$$$ && mv $@.$$$$ $@
 
-# committed plot of the drawn core
-doc/core_layout.png: build/layout/core.gds layout/plot.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$< -rd output=$@ -r layout/plot.py
+# committed plots of the drawn leaves, every one at the same scale; make layout_plots
+LAYOUT_PLOTS := $(LAYOUT_CELLS:%=doc/%_layout.png)
+.PHONY: layout_plots
+layout_plots: $(LAYOUT_PLOTS)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$* -rd gds=$< -rd output=$@ -r layout/plot.py
 
 # the main job: the proof at tt, printing both reads
 proof: all

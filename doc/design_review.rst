@@ -216,8 +216,8 @@ A clean clone's CI run of release 0.3 was read with the netlists of the blocks, 
    * - F4
      - ``wolframcup/`` held the decks' measurement beside the layout checks, the flow script, the logic benches' wrapper and the datasheet generators, and the generator imported the model, which imported the measurement back.
      - minor
-     - Release 0.5 repairs it. The new layout code of this release (``layout/kit.py``, ``layout/fingers.py``) already sits beside ``layout/``.
-     - Release 0.5.
+     - The package ``wolframcup`` keeps only the decks' measurement (``measure``, ``post`` and ``coupling``) and imports nothing outside it. The kit-rule check is ``layout/kit_rules.py``, the flow script ``flow/seq_flow.py``, the Icarus benches' wrapper ``benches/seq_bench.py``, and the datasheet, plot and model-record generators are ``doc/datasheet.py``, ``doc/plots.py`` and ``doc/records.py``. ``doc`` imports ``model`` and ``wolframcup``, and ``model`` imports ``wolframcup``, so every import runs downwards.
+     - The tests, which import each module from its new place, and the signoff commands and make targets that call them by their new names.
    * - F5
      - A train of six windows at the shortest spacing, the range alternating, stopped with "timestep too small" at reltol 1e-5 at tt and fast, so the proof ran through only by the luck of its timing.
      - serious
@@ -226,8 +226,8 @@ A clean clone's CI run of release 0.3 was read with the netlists of the blocks, 
    * - F6
      - ``make proof`` needs the Python requirements for its post step, which only ``.ci/run`` installed, so on a fresh machine the proof fails where the test command passes.
      - minor
-     - Release 0.5 repairs it.
-     - Release 0.5.
+     - Every make target that runs Python or a planted fault depends on ``build/setup.done``, whose rule installs ``requirements.txt`` with pip and the ``patch`` tool where it is missing, so ``make proof`` and ``make test`` each install what they need.
+     - In a fresh clone with an empty HOME and a Python that had none of the requirements, ``make build/setup.done``, the first step of both commands, installed them in 15 s and every import of the project then passed (run once, outside CI). ``.ci/run`` runs ``make test`` in a clean clone.
 
 Review of the plan for the drawn blocks
 ---------------------------------------
