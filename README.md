@@ -100,7 +100,7 @@ In release 0.3 the model read 0.3% low at every corner. The window train showed 
 
 - `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run of d8c722b it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
 - `seq_reset` (`benches/seq_reset.sv`, Icarus) asserts `rst_n` in 300 seeded trials with the inputs at random levels, from power-up in the first, and counts unknown outputs from then on. It sampled 623,056 outputs with no unknown.
-- `seq_flow` (`python3 -m wolframcup.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run of d8c722b the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
+- `seq_flow` (`python3 -m flow.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run of d8c722b the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
 
 The proof and wake decks still simulate the RTL through d_cosim, not the routed netlist.
 
@@ -174,7 +174,7 @@ The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um
 | gain_boost | 27 x 42 um | 7, 7 | 66 fF | `signoff/ota.toml` | 4.1 um | 0.16 um |
 | follower | 115 x 54 um | 28, 12 | 255 fF | `signoff/follower.toml`, adc_settling | no N+ outside a well | 0.36 um |
 
-Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of d8c722b and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 87.0 dB against 80 dB) and the follower's settling (48.8, 63.5 and 35.1 ns against 100 ns). `make test` runs `python3 -m wolframcup.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
+Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of d8c722b and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 87.0 dB against 80 dB) and the follower's settling (48.8, 63.5 and 35.1 ns against 100 ns). `make test` runs `python3 -m layout.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
 
 ## Planted faults
 
@@ -203,7 +203,7 @@ The tests are the unit tests of the measurement code, the model, the finger merg
 
 `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs, comments, and the structure of the OTA layout scripts with the same GDS, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
-Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make doc/core_layout.png` redraws the layout plot. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
 ## Tools
 
@@ -224,16 +224,16 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block: `core`, `ota_core` and `gain_boost` under their parent `ota`, `bias`, `lshift`, `follower`, and the analog top `channel` |
-| `layout/` | one layout script a drawn block, the shared layout module `kit.py`, the finger merge of extracted netlists `fingers.py`, and the plot of the core |
+| `layout/` | one layout script a drawn block, the shared layout module `kit.py`, the finger merge of extracted netlists `fingers.py`, the kit-rule measurement `kit_rules.py`, and the plot of a drawn block |
 | `rtl/` | the sequencer, its clock gate and the wrapper that d_cosim loads |
-| `flow/` | the sequencer's flow configuration, constraints, the clock gate on the kit's cell and the timing session |
-| `model/` | the error model, its bench and block decks, and the records |
-| `benches/` | one ngspice deck a bench, with the shared detector fixture, the ADC load and the co-simulated sequencer, and the sequencer's two Icarus benches |
-| `wolframcup/` | the measurement code that turns the decks' waveforms into figures, the kit-rule measurement, the coupling figure, the sequencer benches' wrapper, the flow script and the datasheet's generators |
+| `flow/` | the sequencer's flow script `seq_flow.py`, its configuration, constraints, the clock gate on the kit's cell and the timing session |
+| `model/` | the error model, its bench and its block decks |
+| `benches/` | one ngspice deck a bench, with the shared detector fixture, the ADC load and the co-simulated sequencer, and the sequencer's two Icarus benches with their wrapper `seq_bench.py` |
+| `wolframcup/` | the measurement code that turns the decks' waveforms into figures, and the coupling figure of an extracted netlist; it imports nothing outside itself |
 | `signoff/` | the sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | configurations for the runs outside CI, and the writer of the crossings page |
 | `tests/` | unit tests, test layouts, netlists and reports in `tests/cases/`, and the planted test bugs |
-| `doc/` | the datasheet with its generated table and plots, the model records, the design review, the design failures, the crossings and the layout plot |
+| `doc/` | the datasheet with its generated table and plots, their generators (`datasheet.py`, `plots.py`, and `records.py` for the model records), the model records, the design review, the design failures, the crossings and the layout plots |
 
 ## Interface
 
