@@ -3,7 +3,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all layout test proof crossings mismatch compare records clean
 
 # drawn leaves, each with the configuration that judges it alone
-LAYOUT_CELLS := core ota_core gain_boost follower
+LAYOUT_CELLS := core ota_core gain_boost follower bias lshift
 config_of = $(if $(filter ota_core gain_boost,$(1)),signoff/ota.toml,signoff/$(1).toml)
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -69,7 +69,7 @@ define record
 endef
 
 # crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings
-CROSSING_BENCHES := startup ota_gain follower loop wake inl pedestal leakage
+CROSSING_BENCHES := startup lshift ota_gain follower loop wake inl pedestal leakage
 CROSSING_CORNERS := slow_hot fast_low fast_cold slow_fast_passives fast_slow_passives
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
@@ -116,3 +116,22 @@ test: all
 
 clean:
 	rm -rf build
+
+# output noise and phase margin for a detector of 1 to 100 pF, run once outside CI
+# make -j2 detector LABEL="the tree of 1a2b3c4"
+DETECTOR_PF := 1 2 5 10 20 50 100
+DETECTOR_LOGS := $(foreach bench,noise loop,$(foreach corner,tt slow fast,$(foreach pf,$(DETECTOR_PF),build/detector/$(bench).$(corner).$(pf)p.log)))
+
+ifneq ($(filter detector,$(MAKECMDGOALS)),)
+ifeq ($(LABEL),)
+$(error detector: LABEL must name the run)
+endif
+endif
+
+.PHONY: detector
+detector: $(DETECTOR_LOGS)
+	tail -q -n +1 $^ | grep -v '^Not a sign-off'
+	python3 detector/table.py doc/detector.rst "$(LABEL)" $^
+
+build/detector/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
+	$(call record,signoff/wolframcup.toml,--at cdet=$(word 3,$(subst ., ,$*)))

@@ -9,7 +9,8 @@ vref0 vref_src 0 dc 1.5 pwl(0 0 0.2u 0 0.7u 1.5)
 rref vref_src vref 100
 
 * detector, returned to the reference
-cdet iin vref 10p
+.param cdet=10p
+cdet iin vref {cdet}
 rdet iin vref 100g
 
 * control ports through their source resistance

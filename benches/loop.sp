@@ -11,7 +11,8 @@ wolframcup loop gains: the integrator broken at the summing node, each gain boos
 vdd vdd 0 {vdd}
 vref0 vref_src 0 1.5
 rref vref_src vref 100
-cdet sum vref 10p
+.param cdet=10p
+cdet sum vref {cdet}
 rdet sum vref 100g
 * holds the operating point when the reset is open
 * The inductor gives the operating point a path at dc, which the solver needs with the

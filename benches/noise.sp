@@ -1,4 +1,4 @@
-wolframcup output noise, low range integrating
+wolframcup output noise and charge gain, low and high range integrating
 .include circuits/core.spice
 .include circuits/ota_core.spice
 .include circuits/gain_boost.spice
@@ -30,6 +30,7 @@ lhold iin xdut.out 1g
 * 1e15 Ohm was not enough at slow, where the low range fell back to a wrong transient operating point
 .options rshunt=1e12
 .noise v(vout) idet dec 40 1k 10meg
+.csparam vddl_level={vddl}
 .control
 op
 let i_supply = -i(vdd) - i(vddl)
@@ -41,5 +42,28 @@ print i_supply v_out v_vout v_ref v_dd > noise_op.txt
 run
 setplot noise2
 print onoise_total > noise_total.txt
+
+* charge gain dvout/dq from the current input, well inside the band
+ac lin 1 10k 10k
+let charge_gain = mag(v(vout)) * 2 * pi * real(frequency)
+print charge_gain > noise_gain.txt
+
+* high range
+alter vhi dc = $&vddl_level
+alter vs2 dc = 0
+op
+let i_supply = -i(vdd) - i(vddl)
+let v_out = v(xdut.out)
+let v_vout = v(vout)
+let v_ref = v(vref)
+let v_dd = v(vdd)
+let v_hi = v(xdut.hi_h)
+let v_s2 = v(xdut.s2_h)
+print i_supply v_out v_vout v_ref v_dd v_hi v_s2 > noise_op_high.txt
+noise v(vout) idet dec 40 1k 10meg
+print onoise_total > noise_total_high.txt
+ac lin 1 10k 10k
+let charge_gain = mag(v(vout)) * 2 * pi * real(frequency)
+print charge_gain > noise_gain_high.txt
 .endc
 .end

@@ -9,8 +9,8 @@ xp2 n2 n1 vdd vdd sg13_hv_pmos w=0.5u l=1u
 
 * both outputs are taken from n1 so that they move together
 * the always-on pass gate stands in for the second inverter of the other path
-xpgn n1 vdd n1d vss sg13_hv_nmos w=1u l=0.45u
-xpgp n1 vss n1d vdd sg13_hv_pmos w=2.5u l=0.4u
+xpgn n1 vdd n1d vss sg13_hv_nmos w=0.5u l=0.45u   ; half of xn5, which trims y against yb
+xpgp n1 vss n1d vdd sg13_hv_pmos w=1.25u l=0.4u   ; half of xp5: at full width y led yb by 123 ps at slow
 xn3 y n1d vss vss sg13_hv_nmos w=1u l=0.45u
 xp3 y n1d vdd vdd sg13_hv_pmos w=2.5u l=0.4u
 xn5 n1i n1 vss vss sg13_hv_nmos w=1u l=0.45u

@@ -38,6 +38,7 @@ ROWS = [
     ("ota_gain_floor", "OTA open-loop gain, ``out`` 0.35 to 1.55 V, least", "OTA"),
     ("adc_settling", "``vout`` into 2 pF behind the switch, 1 V step to 0.1 mV", "follower"),
     ("bias_startup", "bias current after a supply ramp, over its operating point", "bias"),
+    ("lshift_skew", "level shifter, ``y`` against ``yb`` into the reset switch's gates", "level shifter"),
     ("model_agreement", "model less transistors, 10 pA for 1 ms, low range", "model and channel"),
     ("model_leakage", "the model's leakage, low range, 85 C", "model"),
     ("sequencer_setup", "sequencer setup slack at 10 MHz, slow and fast, 5% derate", "stock flow"),
@@ -93,23 +94,81 @@ def bench_figures(path, names):
         raise DatasheetError(str(error)) from None
 
 
-def output_range(run):
-    """vout at the reset level and after 1 pC, low range, at each corner, from the inl bench's post step"""
-    rows = {corner: bench_figures(Path(run) / "spec/inl" / corner / "post.log", ("vout_reset_v", "vout_min_v"))
-            for corner in CORNERS}
+# quantity, bench, value from the bench's figures at one corner, unit, decimals
+OUTPUT_RANGE = [
+    ("``vout`` at the reset level", "inl", lambda f: f["vout_reset_v"], "V", 3),
+    ("``vout`` after 1 pC, low range", "inl", lambda f: f["vout_min_v"], "V", 3),
+    ("swing for 1 pC", "inl", lambda f: f["vout_reset_v"] - f["vout_min_v"], "V", 3),
+    ("gain from ``out`` to ``vout`` over that swing", "inl", lambda f: f["follower_gain"], "V/V", 4),
+    ("``vout`` swing at full scale (1 V at ``out``)", "inl", lambda f: f["follower_gain"] * FULL_SCALE_SWING, "V", 3),
+]
+
+NOISE = [
+    ("output noise at ``vout``, low range", "noise", lambda f: f["vn_out_mv"], "mV", 3),
+    ("output noise at ``vout``, high range", "noise", lambda f: f["vn_out_high_mv"], "mV", 3),
+    ("input charge noise, low range", "noise", lambda f: f["q_noise_low_fc"], "fC", 3),
+    ("input charge noise, high range", "noise", lambda f: f["q_noise_high_fc"], "fC", 3),
+    ("input charge noise, low range", "noise", lambda f: f["q_noise_low_e"], "e", 0),
+    ("input charge noise, high range", "noise", lambda f: f["q_noise_high_e"], "e", 0),
+]
+
+SUPPLY_STEP = [
+    ("read move for ``vdd`` 50 mV up in the window, at ``vout``", "supply_step", lambda f: f["read_move_up_mv"], "mV", 3),
+    ("read move for ``vdd`` 50 mV down in the window, at ``vout``", "supply_step", lambda f: f["read_move_down_mv"], "mV", 3),
+    ("the same, as input charge, ``vdd`` up", "supply_step", lambda f: f["q_move_up_fc"], "fC", 3),
+    ("the same, as input charge, ``vdd`` down", "supply_step", lambda f: f["q_move_down_fc"], "fC", 3),
+]
+SUPPLY_STEP_CORNERS = ("tt", "fast")
+
+# the specification's swing at out, which sets the full-scale charge of each range
+FULL_SCALE_SWING = 1.0
+
+
+def corner_header(corners):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 52 12 12 12 12",
+        "   :widths: 52" + " 12" * len(corners) + " 12",
         "",
         "   * - Quantity",
     ]
-    lines += [f"     - {corner}" for corner in CORNERS] + ["     - Unit"]
-    for quantity, name in (("``vout`` at the reset level", "vout_reset_v"), ("``vout`` after 1 pC, low range", "vout_min_v")):
+    return lines + [f"     - {corner}" for corner in corners] + ["     - Unit"]
+
+
+def corner_table(run, rows, corners=CORNERS):
+    """one line a quantity and one column a corner, from the post steps of one run"""
+    figures = {}
+    for _, bench, _, _, _ in rows:
+        for corner in corners:
+            if (bench, corner) not in figures:
+                try:
+                    figures[bench, corner] = read_scalars(Path(run) / "spec" / bench / corner / "post.log")
+                except MeasureError as error:
+                    raise DatasheetError(str(error)) from None
+    lines = corner_header(corners)
+    for quantity, bench, value, unit, decimals in rows:
         lines.append(f"   * - {quantity}")
-        lines += [f"     - {rows[corner][name]:.3f}" for corner in CORNERS] + ["     - V"]
-    lines.append("   * - swing for 1 pC")
-    lines += [f"     - {rows[corner]['vout_reset_v'] - rows[corner]['vout_min_v']:.3f}" for corner in CORNERS] + ["     - V"]
+        for corner in corners:
+            try:
+                number = value(figures[bench, corner])
+            except MeasureError as error:
+                raise DatasheetError(str(error)) from None
+            lines.append(f"     - {number:.{decimals}f}")
+        lines.append(f"     - {unit}")
+    return "\n".join(lines)
+
+
+def full_scale(sets):
+    """the charge of 1 V at out in each range, from the capacitance of the model's block runs at each corner"""
+    own = {p.corner: p for p in sets.values() if not (p.corner != "fast" and p.temp == 85)}
+    missing = [corner for corner in CORNERS if corner not in own]
+    if missing:
+        raise DatasheetError(f"no model parameters at {', '.join(missing)}")
+    lines = corner_header(CORNERS)
+    for quantity, capacitance in (("full-scale charge, low range", lambda p: p.c_low),
+                                  ("full-scale charge, high range", lambda p: p.c_high)):
+        lines.append(f"   * - {quantity}")
+        lines += [f"     - {capacitance(own[corner]) * FULL_SCALE_SWING * 1e12:.3f}" for corner in CORNERS] + ["     - pC"]
     return "\n".join(lines)
 
 
@@ -140,7 +199,7 @@ def table(rows):
     return "\n".join(lines)
 
 
-def page(values, sets, label, outputs):
+def page(values, sets, label, run):
     row_lines = []
     for name, quantity, source in ROWS:
         if name not in values:
@@ -167,17 +226,34 @@ def page(values, sets, label, outputs):
         f"Every figure comes from {label}, at the corners tt, slow and fast, and at 85 C where the quantity names it. "
         "Typ is the tt figure, and Min and Max are the least and greatest over the corners. Where the row has 30 "
         "mismatch samples at tt, Min and Max are the mean less and plus 3 sigma, and Typ is the mean. Channel means a "
-        "bench of the whole channel, with the core, the OTA and the follower as extracted from their layouts and the "
-        "bias, the level shifters and the kit's cells as their schematics. OTA and follower mean a bench of that block "
-        "extracted on the bias cell's schematic, and bias a bench of the bias cell's schematic. A figure that was "
-        "measured at tt only has no Min or Max.",
+        "bench of the whole channel, with every analog block (the core, the OTA, the bias, the five level shifters and "
+        "the follower) as extracted from its layout and the kit's 1.2 V cells as their schematics. OTA, follower, bias "
+        "and level shifter mean a bench of that block extracted, the OTA and the follower on the extracted bias cell. "
+        "A figure that was measured at tt only has no Min or Max.",
         "",
         table(row_lines),
         "",
         "The output range is taken from the ``inl`` bench of the same run, which integrates 10 nA for 100 us in the "
-        "low range. An ADC on ``vout`` must take this range with the mismatch and the pedestal on top.",
+        "low range. An ADC on ``vout`` must take this range with the mismatch and the pedestal on top. The full scale "
+        "of a range is the charge that moves ``out`` by 1 V, the measured capacitance of the model's block runs times "
+        "1 V, and the OTA holds its gain floor for 0.15 V below that.",
         "",
-        outputs,
+        corner_table(run, OUTPUT_RANGE),
+        "",
+        full_scale(sets),
+        "",
+        "The noise is a ``.noise`` estimate from 1 kHz to 10 MHz at the integrating operating point of each range, "
+        "from the ``noise`` bench of the same run. The input charge noise is the output noise over the charge gain "
+        "of ``vout`` that the same bench measures at 10 kHz.",
+        "",
+        corner_table(run, NOISE),
+        "",
+        "A step of ``vdd`` inside a window moves the read, since ``out`` and ``vout`` follow the supply a little. "
+        "The ``supply_step`` bench of the same run integrates no charge in the low range with the controls held by "
+        "bench sources, steps ``vdd`` by 50 mV with a 1 us edge in the middle of the window, and gives the read less "
+        "that of a window with a steady supply.",
+        "",
+        corner_table(run, SUPPLY_STEP, SUPPLY_STEP_CORNERS),
         "",
         "The parameters of the error model come from the block runs of the ``model`` bench at each corner in the "
         "same run, with nominal devices.",
@@ -196,7 +272,7 @@ def main(argv=None):
     try:
         values = read_values(Path(args.run) / "spec/values.csv")
         sets = records.load_run(args.run)
-        text = page(values, sets, args.label, output_range(args.run))
+        text = page(values, sets, args.label, args.run)
     except (DatasheetError, params.ParameterError) as error:
         print(f"doc.datasheet: {error}", file=sys.stderr)
         return 1

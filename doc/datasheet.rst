@@ -231,9 +231,7 @@ with the leakage I_leak from the core's junctions less the OTA offset over the 1
 Layout
 ------
 
-.. image:: core_layout.png
-
-The core, the OTA and the follower are drawn, each by a klayout.db script of its own with the kit's PCells, and each passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own. Every bench of the channel simulates them extracted. The bias and the level shifters are not drawn yet, so their figures come from their schematics, and no layout of the whole channel exists.
+Every analog block is drawn, each by a klayout.db script of its own with the kit's PCells, and each passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own. Every bench of the channel simulates every analog block extracted. Only the kit's 1.2 V buffer and inverter cells in front of the level shifters are simulated as their schematics. No layout of the whole channel exists yet. The plots below are drawn at one scale (4 pixels a micrometre) by ``make layout_plots``.
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +252,26 @@ The core, the OTA and the follower are drawn, each by a klayout.db script of its
    * - ``follower``
      - 115 x 54 um
      - the reference in the middle of its eight source units with end dummies, the follower PMOS in its own well tied to ``vout``, both rppd resistors between dummy strips, and the 2 pF filter cmim
+   * - ``bias``
+     - 113 x 33 um
+     - the NMOS mirror as sixteen 2 um units in one row, D B O B A B F B B F B A B O B D (A ``xn1``, B ``xn2``, O and F the outputs to the OTA and the follower, D dummies), the rppd resistor between dummy strips in the corner away from the start-up devices, and ``xp3`` and ``xp4`` as one B A A B diffusion with end dummies
+   * - ``lshift``
+     - 27 x 18 um
+     - one cell, placed five times. The latch pair shares its source in the middle of each row, with the two output paths at equal distances on either side, and ``y`` and ``yb`` run the whole width on tracks of equal length
 
-The channel simulates the OTA and the follower with each transistor's fingers merged into one device, every extracted capacitor kept. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
+.. image:: core_layout.png
+
+.. image:: ota_core_layout.png
+
+.. image:: gain_boost_layout.png
+
+.. image:: follower_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: lshift_layout.png
+
+The channel simulates the OTA and the follower with each transistor's fingers merged into one device, every extracted capacitor kept, and the core, the bias and the level shifter as Magic extracts them. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
 
 Open items
 ----------

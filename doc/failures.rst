@@ -134,3 +134,28 @@ Fingers of the follower PMOS
 ----------------------------
 
 The follower PMOS (200 um) was first drawn with five 40 um fingers, to keep Magic's device count low, and the kit's DRC reported LU.a, because the middle of each finger lay more than 20 um from the well ties above and below the row. Six or seven fingers put the finger width off the 10 nm grid. It now has eight fingers of 25 um, and the merged netlist simulates it as one device.
+
+Level shifter skew with the drawn gate loads
+--------------------------------------------
+
+The new ``lshift`` bench drives one shifter from the kit's buffer and inverter into the gates of TG1 and TG2, as the reset's shifter does in the channel. With the pass gate of the ``y`` path at the size of the inverter that it stands in for (1 um and 2.5 um), ``y`` crossed vdd/2 83 ps ahead of ``yb`` at tt, 123 ps at slow and 70 ps at fast on the schematic, against the 100 ps row. The pass gate was faster than an inverter, and ``yb`` drives the heavier PMOS gates. The pass gate is now 0.5 um and 1.25 um at minimum length, and the drawn cell reads 12 to 14 ps (``signoff run signoff/lshift.toml``). A longer pass gate (0.65 and 0.6 um) overshot to +48 to +73 ps on the first drawing, and wider output devices on ``yb`` made the skew worse.
+
+Contacts at the corners of a tie ring
+-------------------------------------
+
+The first drawings of the bias and the level shifter failed the kit's Cnt.b at the corners of their tie rings. The kit's tap strips centre their contacts, so a side strip whose length is within a few tens of nanometres of a multiple of the 0.34 um contact pitch puts its end contact 0.16 to 0.17 um from the contacts of the strip across the corner. ``layout/kit.py`` now gives ``clear_ring_corners``, which raises a ring's top 10 nm at a time until the corner clears, and both scripts size their rings with it. The core, OTA and follower rings already cleared and are unchanged.
+
+Metal notch beside a track
+--------------------------
+
+Where a device's point lay 0.33 um from its own Metal4 track, the Metal3 or Metal5 line between the two 0.4 um pads was narrower than the pads, and the kit's DRC reported a notch (M3.b). ``verticals_to_tracks`` in ``layout/kit.py`` now draws such a short line at the pad's width. Rebuilt with the change, the core, OTA and follower layouts are the same shape for shape.
+
+Bias current after the mirror split
+-----------------------------------
+
+Splitting ``xn1``, the outputs and ``xn2`` into 2 um units, so that the mirror row could be drawn in a symmetric order, raised the OTA's bias current from 10.164 to 10.247 uA at tt on the schematic, because narrow units have a slightly different threshold. The bias resistor went from 56 to 56.3 um, which brings it back to 10.161 uA.
+
+Layout scripts run at once
+--------------------------
+
+``make -j4 all`` in a fresh build stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" in the kit's PCell library, which writes and removes that fixed file while it loads. Two layout scripts that start together remove each other's copy. Every layout script now runs under ``flock`` on one lock file, so the PCells load one script at a time, whatever make's job count.

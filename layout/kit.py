@@ -109,6 +109,15 @@ def tie_ring(drawing, tap, left, bottom, right, top):
     drawing.top.shapes(drawing.layer(METAL1)).insert(db.Region(outer) - db.Region(inner))
 
 
+def clear_ring_corners(bottom, top):
+    """top raised until the side strips' contacts keep 0.18 um from the end strips' contacts"""
+    # the tap strips centre their contacts, so a side strip of the wrong length puts its end contact
+    # 0.16 to 0.17 um from the end strip's last row (Cnt.b)
+    while round((top - bottom - 2.0 + 0.04) % 0.34, 3) < 0.07:
+        top = round(top + 0.01, 2)
+    return top
+
+
 # abutted multi-finger groups, routed out on one metal a row
 LANE_PITCH = 0.9
 COLUMN_PITCH = 0.62
@@ -229,6 +238,9 @@ def verticals_to_tracks(drawing, verticals, track_y):
         for net, x, y in verticals[kind]:
             ty = track_y[net]
             drawing.box(metal, x - 0.1, min(y, ty), x + 0.1, max(y, ty))
+            # a point just beside its own track would leave a notch between the two pads
+            if abs(y - ty) < 0.62:
+                drawing.box(metal, x - 0.2, min(y, ty) - 0.2, x + 0.2, max(y, ty) + 0.2)
             column(drawing, x, ty, lower, upper)
             lines[kind].append((net, x, min(y, ty), max(y, ty)))
         for k, (net, x, low, high) in enumerate(lines[kind]):
@@ -236,3 +248,18 @@ def verticals_to_tracks(drawing, verticals, track_y):
                 if other != net and abs(x - x2) < 0.62 and low < high2 + 0.3 and low2 < high + 0.3:
                     raise LayoutError(f"{kind} verticals of {net} and {other} collide near x = {x:.2f}")
     return lines
+
+
+def tracks_with_ports(drawing, lines, track_y, ports):
+    """each net's Metal4 track across its lines, labelled where the net is a port"""
+    span = {}
+    for kind in lines:
+        for net, x, _, _ in lines[kind]:
+            span.setdefault(net, []).append(x)
+    for net, xs in span.items():
+        drawing.box(METAL4, min(xs) - 0.2, track_y[net] - 0.2, max(xs) + 0.2, track_y[net] + 0.2)
+        if net in ports:
+            drawing.label(net, METAL4, min(xs), track_y[net])
+    missing = [net for net in ports if net not in span]
+    if missing:
+        raise LayoutError(f"ports without a track: {', '.join(missing)}")

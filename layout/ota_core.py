@@ -2,13 +2,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METAL4, NWELL, THICKOX, Drawing, LayoutError, column, enclose, tie_ring, verticals_to_tracks  # noqa: E402
+from kit import NWELL, THICKOX, Drawing, column, enclose, tie_ring, tracks_with_ports, verticals_to_tracks  # noqa: E402
 from kit import row as kit_row  # noqa: E402
 
 output = globals().get("output", "build/layout/ota_core.gds")
 
 drawing = Drawing("ota_core")
-box, label = drawing.box, drawing.label
+box = drawing.box
 
 PORTS = ["inp", "inn", "out", "ib", "pd", "pdb", "vdd", "vss", "fm", "fo", "vgm", "vgo", "yn"]
 TRACKS = PORTS + ["tail", "a", "b", "c", "nb", "vcn", "xb", "vcp", "zp", "yp"]
@@ -88,17 +88,7 @@ for ring, tap, net in ((vdd_box, "ntap1", "vdd"), (pair_box, "ntap1", "tail"), (
 lines = verticals_to_tracks(drawing, verticals, track_y)
 
 # tracks and port labels
-span = {}
-for kind in lines:
-    for net, x, _, _ in lines[kind]:
-        span.setdefault(net, []).append(x)
-for net, xs in span.items():
-    box(METAL4, min(xs) - 0.2, track_y[net] - 0.2, max(xs) + 0.2, track_y[net] + 0.2)
-    if net in PORTS:
-        label(net, METAL4, min(xs), track_y[net])
-missing = [net for net in PORTS if net not in span]
-if missing:
-    raise LayoutError(f"ports without a track: {', '.join(missing)}")
+tracks_with_ports(drawing, lines, track_y, PORTS)
 
 whole = enclose([vdd_box, pair_box, nmos_box], 1.0)
 box(THICKOX, whole.left, whole.bottom, whole.right, whole.top)

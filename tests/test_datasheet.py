@@ -105,20 +105,61 @@ def write_inl(run, corner, text):
 
 
 def test_output_range_by_corner(tmp_path):
-    for corner, top, bottom in (("tt", 2.283, 1.291), ("slow", 2.370, 1.467), ("fast", 2.206, 1.105)):
-        write_inl(tmp_path, corner, f"inl_pct = 0.0017\nvout_reset_v = {top}\nvout_min_v = {bottom}\n")
-    text = datasheet.output_range(tmp_path)
+    for corner, top, bottom, gain in (("tt", 2.283, 1.291, 0.9921), ("slow", 2.370, 1.467, 0.9870), ("fast", 2.206, 1.105, 0.9950)):
+        write_inl(tmp_path, corner, f"inl_pct = 0.0017\nvout_reset_v = {top}\nvout_min_v = {bottom}\nfollower_gain = {gain}\n")
+    text = datasheet.corner_table(tmp_path, datasheet.OUTPUT_RANGE)
     lines = [line.strip() for line in text.splitlines()]
     reset = lines.index("* - ``vout`` at the reset level")
-    assert lines[reset + 1:reset + 4] == ["- 2.283", "- 2.370", "- 2.206"]
+    assert lines[reset + 1:reset + 5] == ["- 2.283", "- 2.370", "- 2.206", "- V"]
     swing = lines.index("* - swing for 1 pC")
     assert lines[swing + 1:swing + 4] == ["- 0.992", "- 0.903", "- 1.101"]
+    full = lines.index("* - ``vout`` swing at full scale (1 V at ``out``)")
+    assert lines[full + 1:full + 4] == ["- 0.992", "- 0.987", "- 0.995"]
+
+
+def test_corner_table_takes_the_named_corners(tmp_path):
+    for corner, move in (("tt", -0.25), ("fast", 0.5)):
+        folder = tmp_path / "spec/supply_step" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"read_move_up_mv = {move}\nread_move_down_mv = {-move}\n"
+                                         f"q_move_up_fc = {2 * move}\nq_move_down_fc = {-2 * move}\n")
+    text = datasheet.corner_table(tmp_path, datasheet.SUPPLY_STEP, ("tt", "fast"))
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines[5:7] == ["- tt", "- fast"]
+    down = lines.index("* - the same, as input charge, ``vdd`` down")
+    assert lines[down + 1:down + 4] == ["- 0.500", "- -1.000", "- fC"]
 
 
 def test_output_range_needs_every_corner(tmp_path):
-    write_inl(tmp_path, "tt", "vout_reset_v = 2.283\nvout_min_v = 1.291\n")
+    write_inl(tmp_path, "tt", "vout_reset_v = 2.283\nvout_min_v = 1.291\nfollower_gain = 0.99\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.output_range(tmp_path)
+        datasheet.corner_table(tmp_path, datasheet.OUTPUT_RANGE)
+
+
+def test_corner_table_refuses_a_missing_figure(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_inl(tmp_path, corner, "vout_reset_v = 2.283\nvout_min_v = 1.291\n")
+    with pytest.raises(datasheet.DatasheetError, match="follower_gain"):
+        datasheet.corner_table(tmp_path, datasheet.OUTPUT_RANGE)
+
+
+def test_full_scale_from_each_corner_capacitance():
+    sets = {
+        "tt 27 C": parameters(c_low=1.006e-12, c_high=8.05e-12),
+        "tt 85 C": parameters(temp=85.0, c_low=2e-12, c_high=16e-12),
+        "slow -40 C": parameters(corner="slow", temp=-40.0, c_low=1.105e-12, c_high=8.84e-12),
+        "fast 85 C": parameters(corner="fast", temp=85.0, c_low=0.905e-12, c_high=7.24e-12),
+    }
+    lines = [line.strip() for line in datasheet.full_scale(sets).splitlines()]
+    low = lines.index("* - full-scale charge, low range")
+    assert lines[low + 1:low + 5] == ["- 1.006", "- 1.105", "- 0.905", "- pC"]
+    high = lines.index("* - full-scale charge, high range")
+    assert lines[high + 1:high + 4] == ["- 8.050", "- 8.840", "- 7.240"]
+
+
+def test_full_scale_needs_every_corner():
+    with pytest.raises(datasheet.DatasheetError, match="slow"):
+        datasheet.full_scale({"tt 27 C": parameters(), "fast 85 C": parameters(corner="fast", temp=85.0)})
 
 
 @pytest.mark.parametrize("text", ["vout_reset_v = 2.283\n", "vout_reset_v = 2.283\nvout_min_v = low\n",

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from tests.waveforms import write_table, write_times
 from wolframcup import measure, post
 from wolframcup.measure import MeasureError
 
@@ -64,17 +65,6 @@ def waveforms(low, high, hi_moves=True, opens_high=True):
         vout[window] = vout[settling][-1] + np.where(t[window] >= opening + 3e-9, PEDESTAL, 0)
         vout[(t >= closing) & awake] = LEVELS[name]
     return {"time": t, "v(vout)": vout, "v(en)": en, "v(rst)": rst, "v(hi)": hi}
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.15e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_times(path, times):
-    path.write_text("".join(f"{name} = {value:.10e}\n" for name, value in times.items()))
 
 
 def write_bench(folder, low=SLOW, high=FAST, times=TIMES, **options):

@@ -138,6 +138,20 @@ def edges(t, y, threshold, rising=True):
     return [float(t[i] + (threshold - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])) for i in index]
 
 
+def single_edge(t, y, threshold, start, stop, rising=True):
+    """time of the one crossing of threshold from start to stop, which must go the given way"""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start} to {stop} is not a span inside the record {t[0]} to {t[-1]}")
+    way = [at for at in edges(t, y, threshold, rising) if start <= at < stop]
+    against = [at for at in edges(t, y, threshold, not rising) if start <= at < stop]
+    if len(way) != 1 or against:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"{len(way)} {direction} and {len(against)} other crossings of {threshold} "
+                           f"from {start} to {stop}, expected one {direction}")
+    return way[0]
+
+
 def loop_gain(voltage_ratio, current_ratio):
     """loop gain from a voltage and a current injection at the same point
 

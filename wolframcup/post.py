@@ -13,6 +13,7 @@ from wolframcup.measure import MeasureError, column, read_table
 TRAIN_WINDOWS = 6
 LOW_RANGE_NOMINAL = 1e-12
 HIGH_RANGE_NOMINAL = 8e-12
+ELEMENTARY_CHARGE = 1.602176634e-19
 
 
 class Scalars(dict):
@@ -94,12 +95,25 @@ def inl(folder):
 
     # the output range that an adc must take
     _, vout_ramp = measure.window(t, vout, times["t_in"], t[-1])
+    vout_reset = measure.value_at(t, vout, times["t_in"])
+
+    # the same ramp at out gives the gain from out to vout
+    _, out_ramp = measure.window(t, out, times["t_in"], t[-1])
+    out_reset = measure.value_at(t, out, times["t_in"])
+    out_swing = out_reset - float(out_ramp.min())
+    vout_swing = vout_reset - float(vout_ramp.min())
+    if not out_swing > 0:
+        raise MeasureError(f"out does not ramp down from {out_reset} V")
     return {
         "inl_pct": measure.inl_percent(t, vout, start, stop),
         "out_min_v": float(out_window.min()),
         "p1_rise_mv": float(p1_rise.max()) * 1e3,
-        "vout_reset_v": measure.value_at(t, vout, times["t_in"]),
+        "vout_reset_v": vout_reset,
         "vout_min_v": float(vout_ramp.min()),
+        "out_reset_v": out_reset,
+        "out_swing_v": out_swing,
+        "vout_swing_v": vout_swing,
+        "follower_gain": vout_swing / out_swing,
     }
 
 
@@ -144,6 +158,79 @@ def noise(folder):
     # a powered-down or saturated channel gives no noise figure at all
     if integrating:
         figures["vn_out_mv"] = total["onoise_total"] * 1e3
+    return figures
+
+
+def high_range_point(op):
+    """the range switches as in the high range: hi driven to vdd and s2 to ground"""
+    return op["v_hi"] > op["v_dd"] / 2 and op["v_s2"] < op["v_dd"] / 2
+
+
+def charge_noise(output, gain_path):
+    """output noise over the charge gain dvout/dq that the deck's ac run gives, in fC and electrons"""
+    gain = read_scalars(gain_path)["charge_gain"]
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"{gain_path}: charge gain {gain}")
+    charge = output / gain
+    return {"gain_mv_per_fc": gain * 1e-12, "fc": charge * 1e15, "e": charge / ELEMENTARY_CHARGE}
+
+
+def noise_ranges(folder):
+    """output noise and input-referred charge noise of each range, none for a range off its integrating point"""
+    figures = noise(folder)
+    if figures["op_integrating"]:
+        low = charge_noise(figures["vn_out_mv"] * 1e-3, folder / "noise_gain.txt")
+        figures["gain_low_mv_per_fc"] = low["gain_mv_per_fc"]
+        figures["q_noise_low_fc"] = low["fc"]
+        figures["q_noise_low_e"] = low["e"]
+
+    op = read_scalars(folder / "noise_op_high.txt")
+    integrating = integrating_point(op) and high_range_point(op)
+    figures["op_integrating_high"] = 1 if integrating else 0
+    if integrating:
+        output = read_scalars(folder / "noise_total_high.txt")["onoise_total"]
+        high = charge_noise(output, folder / "noise_gain_high.txt")
+        figures["vn_out_high_mv"] = output * 1e3
+        figures["gain_high_mv_per_fc"] = high["gain_mv_per_fc"]
+        figures["q_noise_high_fc"] = high["fc"]
+        figures["q_noise_high_e"] = high["e"]
+    return figures
+
+
+def supply_step(folder):
+    """move of a double-sampled read when vdd steps up or down inside the window, against a window with a steady supply
+
+    A read here is vout at the window's last sample less vout at its first. The charge is
+    the input charge that moves the read as much, over the capacitance that the deck's
+    calibration current measures.
+    """
+    table = read_table(folder / "supply_step.txt")
+    times = read_scalars(folder / "supply_step_times.txt")
+    t = column(table, "time")
+    vout, out, vdd = (column(table, name) for name in ("v(vout)", "v(xdut.out)", "v(vdd)"))
+
+    def read(y, window):
+        return measure.value_at(t, y, times[f"t_last_{window}"]) - measure.value_at(t, y, times[f"t_first_{window}"])
+
+    steps = {window: read(vdd, window) for window in ("flat", "up", "down")}
+    if not steps["up"] > 0 or not steps["down"] < 0:
+        raise MeasureError(f"vdd moves by {steps['up']} V and {steps['down']} V in the windows of the steps up and down")
+    if abs(steps["flat"]) > 0.1 * min(steps["up"], -steps["down"]):
+        raise MeasureError(f"vdd moves by {steps['flat']} V in the steady window")
+
+    # the first 4 us of the calibration current carry the input network's step
+    output_slope = measure.slope(t, vout, times["t_cal"] + 4e-6, times["t_cal_end"] - 1e-6)
+    capacitance = measure.capacitance(times["i_cal"], output_slope)
+
+    figures = {"c_low_pf": capacitance * 1e12}
+    for window in ("up", "down"):
+        move = read(vout, window) - read(vout, "flat")
+        figures[f"step_{window}_mv"] = steps[window] * 1e3
+        figures[f"read_move_{window}_mv"] = move * 1e3
+        figures[f"out_move_{window}_mv"] = (read(out, window) - read(out, "flat")) * 1e3
+        figures[f"q_move_{window}_fc"] = -capacitance * move * 1e15
+    figures["read_move_mv"] = measure.worst_magnitude([figures["read_move_up_mv"], figures["read_move_down_mv"]])
+    figures["q_move_fc"] = measure.worst_magnitude([figures["q_move_up_fc"], figures["q_move_down_fc"]])
     return figures
 
 
@@ -402,7 +489,39 @@ def startup(folder):
     }
 
 
+def lshift(folder):
+    """delays from the 1.2 V port to y and yb on each input edge, and the skew of y against yb"""
+    table = read_table(folder / "lshift.txt")
+    times = read_scalars(folder / "lshift_times.txt")
+    t = column(table, "time")
+    port, y, yb, supply_current = (column(table, name) for name in ("v(in)", "v(y)", "v(yb)", "i_vdd"))
+    port_level, output_level = times["vddl_level"] / 2, times["vdd_level"] / 2
+    spans = {
+        "rise": (times["t_rise"], times["t_fall"], True),
+        "fall": (times["t_fall"], times["t_stop"], False),
+    }
+    figures, skews = {}, []
+    for name, (start, stop, rising) in spans.items():
+        edge = measure.single_edge(t, port, port_level, start, stop, rising)
+
+        # y follows the port and yb is its complement
+        to_y = measure.single_edge(t, y, output_level, start, stop, rising) - edge
+        to_yb = measure.single_edge(t, yb, output_level, start, stop, not rising) - edge
+        figures[f"delay_y_{name}_ps"] = to_y * 1e12
+        figures[f"delay_yb_{name}_ps"] = to_yb * 1e12
+        figures[f"skew_{name}_ps"] = (to_y - to_yb) * 1e12
+        skews.append(to_y - to_yb)
+
+        # the supply current once the latch has settled, clear of the next edge
+        level = "high" if rising else "low"
+        settled = measure.mean(t, supply_current, (start + stop) / 2, stop - (stop - start) / 10)
+        figures[f"i_static_{level}_na"] = settled * 1e9
+    figures["skew_ps"] = abs(measure.worst_magnitude(skews)) * 1e12
+    return figures
+
+
 BENCHES = {
+    "lshift": lshift,
     "startup": startup,
     "follower": follower,
     "ota_gain": ota_gain,
@@ -415,7 +534,8 @@ BENCHES = {
     "leakage": leakage,
     "inl": inl,
     "ratio": ratio,
-    "noise": noise,
+    "noise": noise_ranges,
+    "supply_step": supply_step,
     "supply": supply,
     "loop": loop,
 }
