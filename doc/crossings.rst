@@ -59,83 +59,90 @@ Rows
      - 1
      - 1
      - 1
+   * - ``lshift_skew`` (lshift)
+     - at most 100
+     - 15.79 ps
+     - 8.098 ps
+     - 17.12 ps
+     - 12.69 ps
+     - 14.32 ps
    * - ``ota_gain_floor`` (ota_gain)
      - at least 80
-     - 95.64 dB
-     - 95.91 dB
-     - 99.48 dB
-     - 104 dB
-     - 87.15 dB
+     - 91.56 dB
+     - 87.37 dB
+     - 100.1 dB
+     - 102.7 dB
+     - 92.27 dB
    * - ``adc_settling`` (follower)
      - at most 100
-     - 80.81 ns
-     - 71.17 ns
-     - 27.71 ns
-     - 54.86 ns
-     - 41.34 ns
+     - 60.49 ns
+     - 37.55 ns
+     - 36.91 ns
+     - 41.28 ns
+     - 54.24 ns
    * - ``phase_margin`` (loop)
      - at least 60
-     - 74.84 deg
-     - 73.57 deg
-     - 75.33 deg
-     - 73.47 deg
-     - 76.31 deg
+     - 75.2 deg
+     - 74.13 deg
+     - 75.81 deg
+     - 73.9 deg
+     - 76.72 deg
    * - ``boost_phase_margin`` (loop)
      - at least 60
-     - 79.72 deg
-     - 79.73 deg
-     - 79.35 deg
-     - 79.18 deg
-     - 79.81 deg
+     - 79.94 deg
+     - 79.99 deg
+     - 79.62 deg
+     - 79.39 deg
+     - 80.08 deg
    * - ``wake`` (wake)
      - at most 2
-     - 1.088 us
-     - 0.8395 us
+     - 1.067 us
+     - 0.8521 us
      - 0.9174 us
-     - 0.9771 us
-     - 1.001 us
+     - 1.003 us
+     - 0.9736 us
    * - ``wake_open`` (wake)
      - at most 2
-     - 1.501 us
-     - 1.501 us
-     - 1.501 us
-     - 1.501 us
-     - 1.501 us
+     - 1.502 us
+     - 1.502 us
+     - 1.502 us
+     - 1.502 us
+     - 1.502 us
    * - ``wake_level`` (wake)
      - at least -1, at most 1
-     - -0.04641 mV
-     - -0.0008861 mV
-     - -0.0002862 mV
-     - -0.0009162 mV
-     - -0.0241 mV
+     - -0.03543 mV
+     - 0.003416 mV
+     - 0.002158 mV
+     - 0.002114 mV
+     - -0.01526 mV
    * - ``inl`` (inl)
      - at most 0.15
-     - 0.001099 %
-     - 0.003711 %
-     - 0.002457 %
-     - 0.001437 %
-     - 0.002054 %
+     - 0.001219 %
+     - 0.003593 %
+     - 0.002418 %
+     - 0.001355 %
+     - 0.002049 %
    * - ``q_ped_fc`` (pedestal)
      - within 10 (3 sigma of 30 samples), nominal sample shown
-     - -0.4867 fC
-     - -0.515 fC
-     - -1.927 fC
-     - -0.6419 fC
-     - -1.734 fC
+     - -0.3127 fC
+     - -0.3291 fC
+     - -1.653 fC
+     - -0.4635 fC
+     - -1.433 fC
    * - ``leakage`` (leakage)
      - at least -2, at most 2
-     - -0.006766 pA
-     - -0.01083 pA
-     - -0.00861 pA
-     - -0.007083 pA
-     - -0.002277 pA
+     - -0.01353 pA
+     - -0.01756 pA
+     - -0.01553 pA
+     - -0.01384 pA
+     - -0.009285 pA
    * - ``leakage_high`` (leakage)
      - at least -2, at most 2
-     - -0.08549 pA
-     - -0.03501 pA
-     - -0.01976 pA
-     - -0.03732 pA
-     - -0.08258 pA
+     - -0.09219 pA
+     - -0.03832 pA
+     - -0.02956 pA
+     - -0.03916 pA
+     - -0.08892 pA
 
 Every row was met at every crossing.
 
@@ -144,43 +151,48 @@ Printed figures
 
 Each run printed these figures, as ``BENCH CORNER: figures``.
 
-* ``startup slow_hot``: i_iota_ua=10.024, i_ifol_ua=10.067, i_bias_ua=19.514, i_ratio=1, t_start_us=0.085571, i_pd_ua=2.619e-05
-* ``startup fast_low``: i_iota_ua=13.255, i_ifol_ua=13.312, i_bias_ua=25.757, i_ratio=1, t_start_us=0.074438, i_pd_ua=0.00015542
-* ``startup fast_cold``: i_iota_ua=10.482, i_ifol_ua=10.531, i_bias_ua=19.879, i_ratio=1, t_start_us=0.061426, i_pd_ua=3.5013e-05
-* ``startup slow_fast_passives``: i_iota_ua=10.395, i_ifol_ua=10.439, i_bias_ua=20.187, i_ratio=1, t_start_us=0.063563, i_pd_ua=7.7148e-06
-* ``startup fast_slow_passives``: i_iota_ua=10.019, i_ifol_ua=10.071, i_bias_ua=19.121, i_ratio=1, t_start_us=0.082058, i_pd_ua=0.00027033
-* ``ota_gain slow_hot``: vin_mid_v=5.8332e-06, vin_top_v=1.4486e-06, vin_bottom_v=1.3464e-05, gain_min_db=95.636, gain_at_0p35_db=95.636, gain_at_0p45_db=102.76, gain_at_0p60_db=105.96, gain_at_0p95_db=107.95, gain_at_1p25_db=108.4, gain_at_1p55_db=107.9, offset_uv=4.1877, i_ota_ua=124.25
-* ``ota_gain fast_low``: vin_mid_v=6.2592e-06, vin_top_v=2.9098e-06, vin_bottom_v=1.4623e-05, gain_min_db=95.912, gain_at_0p35_db=95.912, gain_at_0p45_db=102.47, gain_at_0p60_db=105.46, gain_at_0p95_db=107.39, gain_at_1p25_db=107.85, gain_at_1p55_db=107.41, offset_uv=5.8234, i_ota_ua=125.43
-* ``ota_gain fast_cold``: vin_mid_v=1.6583e-05, vin_top_v=1.5007e-05, vin_bottom_v=2.2778e-05, gain_min_db=99.477, gain_at_0p35_db=99.477, gain_at_0p45_db=105.35, gain_at_0p60_db=108.76, gain_at_0p95_db=111.5, gain_at_1p25_db=112.27, gain_at_1p55_db=112.15, offset_uv=16.747, i_ota_ua=234.43
-* ``ota_gain slow_fast_passives``: vin_mid_v=5.4324e-06, vin_top_v=8.4863e-07, vin_bottom_v=6.1924e-06, gain_min_db=104.04, gain_at_0p35_db=104.04, gain_at_0p45_db=107.05, gain_at_0p60_db=108.93, gain_at_0p95_db=110.66, gain_at_1p25_db=111.19, gain_at_1p55_db=110.65, offset_uv=2.8436, i_ota_ua=124.62
-* ``ota_gain fast_slow_passives``: vin_mid_v=1.9565e-05, vin_top_v=1.7619e-05, vin_bottom_v=5.3637e-05, gain_min_db=87.154, gain_at_0p35_db=87.154, gain_at_0p45_db=100.42, gain_at_0p60_db=106.45, gain_at_0p95_db=109.56, gain_at_1p25_db=110.29, gain_at_1p55_db=110.24, offset_uv=19.797, i_ota_ua=232.83
-* ``follower slow_hot``: vn_mv=0.038495, headroom_v=0.70471, i_fol_ua=58.691, gain=0.99852, inl_pct=0.0010491, v_residual_uv=75.526, t_settle_ns=80.809
-* ``follower fast_low``: vn_mv=0.037234, headroom_v=0.81171, i_fol_ua=59.254, gain=0.9985, inl_pct=0.001163, v_residual_uv=88.73, t_settle_ns=71.169
-* ``follower fast_cold``: vn_mv=0.027995, headroom_v=1.2434, i_fol_ua=109.44, gain=0.99903, inl_pct=0.0017749, v_residual_uv=25.902, t_settle_ns=27.71
-* ``follower slow_fast_passives``: vn_mv=0.029529, headroom_v=0.5818, i_fol_ua=59.708, gain=0.99884, inl_pct=0.00066371, v_residual_uv=71.801, t_settle_ns=54.856
-* ``follower fast_slow_passives``: vn_mv=0.037562, headroom_v=1.3461, i_fol_ua=109.23, gain=0.99887, inl_pct=0.0027063, v_residual_uv=32.578, t_settle_ns=41.337
-* ``loop slow_hot``: pm_reset_deg=74.844, ugf_reset_mhz=8.703, pm_low_deg=78.848, ugf_low_mhz=7.3392, pm_high_deg=76.026, ugf_high_mhz=8.6203, pm_boost_out_deg=80.558, ugf_boost_out_mhz=7.619, pm_boost_mirror_deg=79.722, ugf_boost_mirror_mhz=7.6487, pm_deg=74.844, pm_boost_deg=79.722
-* ``loop fast_low``: pm_reset_deg=73.569, ugf_reset_mhz=11.356, pm_low_deg=77.612, ugf_low_mhz=9.0686, pm_high_deg=74.779, ugf_high_mhz=11.126, pm_boost_out_deg=80.595, ugf_boost_out_mhz=8.8856, pm_boost_mirror_deg=79.733, ugf_boost_mirror_mhz=8.9496, pm_deg=73.569, pm_boost_deg=79.733
-* ``loop fast_cold``: pm_reset_deg=75.325, ugf_reset_mhz=13.636, pm_low_deg=77.217, ugf_low_mhz=10.723, pm_high_deg=76.033, ugf_high_mhz=13.264, pm_boost_out_deg=80.118, ugf_boost_out_mhz=9.7347, pm_boost_mirror_deg=79.351, ugf_boost_mirror_mhz=9.8594, pm_deg=75.325, pm_boost_deg=79.351
-* ``loop slow_fast_passives``: pm_reset_deg=73.467, ugf_reset_mhz=12.922, pm_low_deg=77.757, ugf_low_mhz=10.319, pm_high_deg=74.852, ugf_high_mhz=12.679, pm_boost_out_deg=79.974, ugf_boost_out_mhz=10.045, pm_boost_mirror_deg=79.183, ugf_boost_mirror_mhz=10.115, pm_deg=73.467, pm_boost_deg=79.183
-* ``loop fast_slow_passives``: pm_reset_deg=76.306, ugf_reset_mhz=9.119, pm_low_deg=78.342, ugf_low_mhz=7.5463, pm_high_deg=77.057, ugf_high_mhz=8.9443, pm_boost_out_deg=80.641, ugf_boost_out_mhz=7.3905, pm_boost_mirror_deg=79.805, ugf_boost_mirror_mhz=7.4589, pm_deg=76.306, pm_boost_deg=79.805
-* ``wake slow_hot``: t_wake_us=1.0883, t_open_us=1.501, open_error_mv=-0.046408, t_wake_low_us=1.0883, t_open_low_us=1.501, open_error_low_mv=-0.046408, vout_level_low_v=2.2759, t_wake_high_us=0.91081, t_open_high_us=1.501, open_error_high_mv=-0.028075, vout_level_high_v=2.2759
-* ``wake fast_low``: t_wake_us=0.83954, t_open_us=1.501, open_error_mv=-0.00088611, t_wake_low_us=0.8225, t_open_low_us=1.501, open_error_low_mv=-0.00088611, vout_level_low_v=2.1991, t_wake_high_us=0.83954, t_open_high_us=1.501, open_error_high_mv=-0.00073665, vout_level_high_v=2.1991
-* ``wake fast_cold``: t_wake_us=0.91745, t_open_us=1.501, open_error_mv=-0.00028621, t_wake_low_us=0.87966, t_open_low_us=1.501, open_error_low_mv=-0.00028243, vout_level_low_v=2.2832, t_wake_high_us=0.91745, t_open_high_us=1.501, open_error_high_mv=-0.00028621, vout_level_high_v=2.2832
-* ``wake slow_fast_passives``: t_wake_us=0.97715, t_open_us=1.501, open_error_mv=-0.00091616, t_wake_low_us=0.895, t_open_low_us=1.501, open_error_low_mv=-0.00091616, vout_level_low_v=2.3941, t_wake_high_us=0.97715, t_open_high_us=1.501, open_error_high_mv=-0.00060276, vout_level_high_v=2.3941
-* ``wake fast_slow_passives``: t_wake_us=1.0013, t_open_us=1.501, open_error_mv=-0.024099, t_wake_low_us=1.0013, t_open_low_us=1.501, open_error_low_mv=-0.024099, vout_level_low_v=2.1681, t_wake_high_us=0.95296, t_open_high_us=1.501, open_error_high_mv=-0.023881, vout_level_high_v=2.1681
-* ``inl slow_hot``: inl_pct=0.0010985, out_min_v=0.60665, p1_rise_mv=-6.6311
-* ``inl fast_low``: inl_pct=0.0037107, out_min_v=0.40953, p1_rise_mv=-8.039
-* ``inl fast_cold``: inl_pct=0.0024567, out_min_v=0.4104, p1_rise_mv=-6.1291
-* ``inl slow_fast_passives``: inl_pct=0.001437, out_min_v=0.40899, p1_rise_mv=-7.9122
-* ``inl fast_slow_passives``: inl_pct=0.0020537, out_min_v=0.60779, p1_rise_mv=-5.1929
-* ``pedestal slow_hot``: q_ped_fc=-0.4867, c_low_pf=1.1086
-* ``pedestal fast_low``: q_ped_fc=-0.51499, c_low_pf=0.9081
-* ``pedestal fast_cold``: q_ped_fc=-1.9268, c_low_pf=0.90727
-* ``pedestal slow_fast_passives``: q_ped_fc=-0.64189, c_low_pf=0.90749
-* ``pedestal fast_slow_passives``: q_ped_fc=-1.7338, c_low_pf=1.1081
-* ``leakage slow_hot temp=85``: leak_pa=-0.0067658, c_low_pf=1.1086, leak_high_pa=-0.085486, c_high_pf=8.8825
-* ``leakage fast_low temp=85``: leak_pa=-0.010829, c_low_pf=0.90809, leak_high_pa=-0.035008, c_high_pf=7.2785
-* ``leakage fast_cold temp=85``: leak_pa=-0.0086097, c_low_pf=0.90791, leak_high_pa=-0.019755, c_high_pf=7.2772
-* ``leakage slow_fast_passives temp=85``: leak_pa=-0.007083, c_low_pf=0.90852, leak_high_pa=-0.037317, c_high_pf=7.2819
-* ``leakage fast_slow_passives temp=85``: leak_pa=-0.0022769, c_low_pf=1.1081, leak_high_pa=-0.082583, c_high_pf=8.8789
+* ``startup slow_hot``: i_iota_ua=10.077, i_ifol_ua=10.123, i_bias_ua=19.578, i_ratio=1, t_start_us=0.10938, i_pd_ua=4.6264e-05
+* ``startup fast_low``: i_iota_ua=13.364, i_ifol_ua=13.426, i_bias_ua=25.915, i_ratio=1, t_start_us=0.092672, i_pd_ua=0.00013004
+* ``startup fast_cold``: i_iota_ua=10.382, i_ifol_ua=10.434, i_bias_ua=19.585, i_ratio=1, t_start_us=0.075996, i_pd_ua=2.7661e-05
+* ``startup slow_fast_passives``: i_iota_ua=10.24, i_ifol_ua=10.287, i_bias_ua=19.821, i_ratio=1, t_start_us=0.081017, i_pd_ua=2.0048e-05
+* ``startup fast_slow_passives``: i_iota_ua=10.103, i_ifol_ua=10.158, i_bias_ua=19.217, i_ratio=1, t_start_us=0.10346, i_pd_ua=0.00017274
+* ``lshift slow_hot``: delay_y_rise_ps=2438.2, delay_yb_rise_ps=2438.4, skew_rise_ps=-0.22451, i_static_high_na=0.016745, delay_y_fall_ps=4377.4, delay_yb_fall_ps=4361.6, skew_fall_ps=15.793, i_static_low_na=0.013341, skew_ps=15.793
+* ``lshift fast_low``: delay_y_rise_ps=1225.1, delay_yb_rise_ps=1233.2, skew_rise_ps=-8.0977, i_static_high_na=0.24798, delay_y_fall_ps=2767.6, delay_yb_fall_ps=2771.7, skew_fall_ps=-4.177, i_static_low_na=0.21691, skew_ps=8.0977
+* ``lshift fast_cold``: delay_y_rise_ps=615.63, delay_yb_rise_ps=632.75, skew_rise_ps=-17.117, i_static_high_na=0.0044002, delay_y_fall_ps=1460, delay_yb_fall_ps=1471.2, skew_fall_ps=-11.206, i_static_low_na=0.0031565, skew_ps=17.117
+* ``lshift slow_fast_passives``: delay_y_rise_ps=2068.6, delay_yb_rise_ps=2081.3, skew_rise_ps=-12.689, i_static_high_na=2.2896e-05, delay_y_fall_ps=3354.5, delay_yb_fall_ps=3357.9, skew_fall_ps=-3.3391, i_static_low_na=2.0547e-05, skew_ps=12.689
+* ``lshift fast_slow_passives``: delay_y_rise_ps=767.5, delay_yb_rise_ps=781.82, skew_rise_ps=-14.315, i_static_high_na=0.30809, delay_y_fall_ps=2038.2, delay_yb_fall_ps=2041.3, skew_fall_ps=-3.1094, i_static_low_na=0.2762, skew_ps=14.315
+* ``ota_gain slow_hot``: i_bias_ua=10.077, vin_mid_v=5.635e-06, vin_top_v=8.169e-07, vin_bottom_v=2.0741e-05, gain_min_db=91.563, gain_at_0p35_db=91.563, gain_at_0p45_db=102.07, gain_at_0p60_db=106.62, gain_at_0p95_db=109.02, gain_at_1p25_db=109.39, gain_at_1p55_db=108.49, offset_uv=3.2998, i_ota_ua=173.01
+* ``ota_gain fast_low``: i_bias_ua=13.364, vin_mid_v=5.9084e-06, vin_top_v=2.4359e-06, vin_bottom_v=3.8105e-05, gain_min_db=87.37, gain_at_0p35_db=87.37, gain_at_0p45_db=100.48, gain_at_0p60_db=106.28, gain_at_0p95_db=109.03, gain_at_1p25_db=109.28, gain_at_1p55_db=107.34, offset_uv=5.0747, i_ota_ua=229.7
+* ``ota_gain fast_cold``: i_bias_ua=10.382, vin_mid_v=2.5736e-05, vin_top_v=2.1204e-05, vin_bottom_v=2.7758e-05, gain_min_db=100.06, gain_at_0p35_db=100.06, gain_at_0p45_db=104.51, gain_at_0p60_db=108.02, gain_at_0p95_db=111.16, gain_at_1p25_db=111.93, gain_at_1p55_db=111.72, offset_uv=23.022, i_ota_ua=178.64
+* ``ota_gain slow_fast_passives``: i_bias_ua=10.24, vin_mid_v=5.2945e-06, vin_top_v=4.2867e-07, vin_bottom_v=6.4044e-06, gain_min_db=102.68, gain_at_0p35_db=102.68, gain_at_0p45_db=107.17, gain_at_0p60_db=109.52, gain_at_0p95_db=111.43, gain_at_1p25_db=111.94, gain_at_1p55_db=111.37, offset_uv=2.2614, i_ota_ua=175.66
+* ``ota_gain fast_slow_passives``: i_bias_ua=10.103, vin_mid_v=2.8626e-05, vin_top_v=2.6871e-05, vin_bottom_v=4.4109e-05, gain_min_db=92.267, gain_at_0p35_db=92.267, gain_at_0p45_db=101.73, gain_at_0p60_db=106.23, gain_at_0p95_db=108.93, gain_at_1p25_db=109.61, gain_at_1p55_db=109.51, offset_uv=29.229, i_ota_ua=173.95
+* ``follower slow_hot``: vn_mv=0.099394, headroom_v=0.67328, i_bias_ua=10.072, i_fol_ua=78.908, gain=0.99868, inl_pct=0.0010679, v_residual_uv=23.183, t_settle_ns=60.491
+* ``follower fast_low``: vn_mv=0.097777, headroom_v=0.74927, i_bias_ua=13.358, i_fol_ua=105.65, gain=0.99872, inl_pct=0.0017691, v_residual_uv=21.647, t_settle_ns=37.547
+* ``follower fast_cold``: vn_mv=0.072145, headroom_v=1.267, i_bias_ua=10.371, i_fol_ua=82.768, gain=0.99905, inl_pct=0.0015677, v_residual_uv=24.117, t_settle_ns=36.915
+* ``follower slow_fast_passives``: vn_mv=0.076245, headroom_v=0.557, i_bias_ua=10.233, i_fol_ua=80.976, gain=0.99895, inl_pct=0.00069219, v_residual_uv=28.061, t_settle_ns=41.283
+* ``follower fast_slow_passives``: vn_mv=0.094041, headroom_v=1.3805, i_bias_ua=10.096, i_fol_ua=80.118, gain=0.99884, inl_pct=0.0023545, v_residual_uv=20.985, t_settle_ns=54.242
+* ``loop slow_hot``: pm_reset_deg=75.2, ugf_reset_mhz=8.8253, pm_low_deg=79.052, ugf_low_mhz=7.5024, pm_high_deg=76.323, ugf_high_mhz=8.7505, pm_boost_out_deg=80.81, ugf_boost_out_mhz=7.2115, pm_boost_mirror_deg=79.943, ugf_boost_mirror_mhz=7.219, pm_deg=75.2, pm_boost_deg=79.943
+* ``loop fast_low``: pm_reset_deg=74.128, ugf_reset_mhz=11.557, pm_low_deg=77.928, ugf_low_mhz=9.336, pm_high_deg=75.269, ugf_high_mhz=11.343, pm_boost_out_deg=80.872, ugf_boost_out_mhz=8.5085, pm_boost_mirror_deg=79.995, ugf_boost_mirror_mhz=8.5395, pm_deg=74.128, pm_boost_deg=79.995
+* ``loop fast_cold``: pm_reset_deg=75.812, ugf_reset_mhz=13.692, pm_low_deg=77.515, ugf_low_mhz=10.899, pm_high_deg=76.469, ugf_high_mhz=13.345, pm_boost_out_deg=80.418, ugf_boost_out_mhz=9.2238, pm_boost_mirror_deg=79.622, ugf_boost_mirror_mhz=9.2997, pm_deg=75.812, pm_boost_deg=79.622
+* ``loop slow_fast_passives``: pm_reset_deg=73.904, ugf_reset_mhz=12.915, pm_low_deg=77.969, ugf_low_mhz=10.416, pm_high_deg=75.211, ugf_high_mhz=12.689, pm_boost_out_deg=80.218, ugf_boost_out_mhz=9.434, pm_boost_mirror_deg=79.393, ugf_boost_mirror_mhz=9.4666, pm_deg=73.904, pm_boost_deg=79.393
+* ``loop fast_slow_passives``: pm_reset_deg=76.718, ugf_reset_mhz=9.2764, pm_low_deg=78.622, ugf_low_mhz=7.7514, pm_high_deg=77.425, ugf_high_mhz=9.1123, pm_boost_out_deg=80.942, ugf_boost_out_mhz=7.0515, pm_boost_mirror_deg=80.081, ugf_boost_mirror_mhz=7.0895, pm_deg=76.718, pm_boost_deg=80.081
+* ``wake slow_hot``: t_wake_us=1.0666, t_open_us=1.5015, open_error_mv=-0.035426, t_wake_low_us=1.0666, t_open_low_us=1.5015, open_error_low_mv=-0.035426, vout_level_low_v=2.2768, t_wake_high_us=0.92795, t_open_high_us=1.5015, open_error_high_mv=-0.012131, vout_level_high_v=2.2768
+* ``wake fast_low``: t_wake_us=0.85205, t_open_us=1.5015, open_error_mv=0.0034163, t_wake_low_us=0.80287, t_open_low_us=1.5015, open_error_low_mv=0.0032635, vout_level_low_v=2.2008, t_wake_high_us=0.85205, t_open_high_us=1.5015, open_error_high_mv=0.0034163, vout_level_high_v=2.2008
+* ``wake fast_cold``: t_wake_us=0.91737, t_open_us=1.5015, open_error_mv=0.0021577, t_wake_low_us=0.87645, t_open_low_us=1.5015, open_error_low_mv=0.0021542, vout_level_low_v=2.2831, t_wake_high_us=0.91737, t_open_high_us=1.5015, open_error_high_mv=0.0021577, vout_level_high_v=2.2831
+* ``wake slow_fast_passives``: t_wake_us=1.0031, t_open_us=1.5015, open_error_mv=0.0021136, t_wake_low_us=0.90851, t_open_low_us=1.5015, open_error_low_mv=0.0014135, vout_level_low_v=2.3931, t_wake_high_us=1.0031, t_open_high_us=1.5015, open_error_high_mv=0.0021136, vout_level_high_v=2.3931
+* ``wake fast_slow_passives``: t_wake_us=0.97363, t_open_us=1.5015, open_error_mv=-0.015261, t_wake_low_us=0.97363, t_open_low_us=1.5015, open_error_low_mv=-0.015261, vout_level_low_v=2.1696, t_wake_high_us=0.94369, t_open_high_us=1.5015, open_error_high_mv=-0.015028, vout_level_high_v=2.1696
+* ``inl slow_hot``: inl_pct=0.0012193, out_min_v=0.60649, p1_rise_mv=-6.7874, vout_reset_v=2.2771, vout_min_v=1.3749, out_reset_v=1.5003, out_swing_v=0.90342, vout_swing_v=0.90219, follower_gain=0.99864
+* ``inl fast_low``: inl_pct=0.0035928, out_min_v=0.40928, p1_rise_mv=-8.2423, vout_reset_v=2.2012, vout_min_v=1.0999, out_reset_v=1.5004, out_swing_v=1.1027, vout_swing_v=1.1012, follower_gain=0.99867
+* ``inl fast_cold``: inl_pct=0.0024176, out_min_v=0.41008, p1_rise_mv=-6.4285, vout_reset_v=2.2849, vout_min_v=1.1828, out_reset_v=1.5018, out_swing_v=1.1032, vout_swing_v=1.1021, follower_gain=0.99903
+* ``inl slow_fast_passives``: inl_pct=0.001355, out_min_v=0.40878, p1_rise_mv=-8.1085, vout_reset_v=2.3936, vout_min_v=1.2915, out_reset_v=1.5005, out_swing_v=1.1032, vout_swing_v=1.102, follower_gain=0.99891
+* ``inl fast_slow_passives``: inl_pct=0.0020487, out_min_v=0.60751, p1_rise_mv=-5.4624, vout_reset_v=2.1709, vout_min_v=1.2685, out_reset_v=1.5013, out_swing_v=0.90342, vout_swing_v=0.90237, follower_gain=0.99884
+* ``pedestal slow_hot``: q_ped_fc=-0.31269, c_low_pf=1.1086
+* ``pedestal fast_low``: q_ped_fc=-0.32906, c_low_pf=0.90811
+* ``pedestal fast_cold``: q_ped_fc=-1.6531, c_low_pf=0.90725
+* ``pedestal slow_fast_passives``: q_ped_fc=-0.46352, c_low_pf=0.90749
+* ``pedestal fast_slow_passives``: q_ped_fc=-1.4334, c_low_pf=1.1081
+* ``leakage slow_hot temp=85``: leak_pa=-0.013531, c_low_pf=1.1086, leak_high_pa=-0.092187, c_high_pf=8.8825
+* ``leakage fast_low temp=85``: leak_pa=-0.017563, c_low_pf=0.90809, leak_high_pa=-0.038323, c_high_pf=7.2785
+* ``leakage fast_cold temp=85``: leak_pa=-0.015526, c_low_pf=0.9079, leak_high_pa=-0.029561, c_high_pf=7.2771
+* ``leakage slow_fast_passives temp=85``: leak_pa=-0.013837, c_low_pf=0.90854, leak_high_pa=-0.039164, c_high_pf=7.282
+* ``leakage fast_slow_passives temp=85``: leak_pa=-0.0092848, c_low_pf=1.1081, leak_high_pa=-0.088919, c_high_pf=8.8788

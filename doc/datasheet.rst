@@ -121,8 +121,8 @@ Operating conditions
      - 10
      -
      - MHz
-   * - detector capacitance at ``iin``, as in every bench
-     -
+   * - detector capacitance at ``iin`` (Detector capacitance below)
+     - 6
      - 10
      -
      - pF
@@ -210,6 +210,11 @@ Power-down and wake
 -------------------
 
 With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.87 to 1.17 us after ``en`` (rows ``wake_open`` and ``wake``, CI run of d8c722b). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
+
+Detector capacitance
+--------------------
+
+Every bench holds a detector of 10 pF with 100 GOhm at ``iin``. A smaller detector raises the integrator's feedback factor and its loop crossing, and a larger one raises the noise gain of the OTA. The sweep of doc/detector.rst (``make detector``, outside CI) gives the output noise, the input charge noise and the phase margins for 1 to 100 pF at every corner. Below 6 pF the integrator's phase margin falls under 60 deg (59.3 deg at 5 pF at fast, 63.9 deg at 6 pF). The low-range output noise grows roughly as the square root of the detector capacitance and passes the 0.5 mV of the specification between 10 and 20 pF at tt and fast (0.51 and 0.61 mV at 20 pF). A detector on a long cable therefore reads with more noise, and how far the 16-clock reset clears it after a full-scale window is not yet characterised.
 
 Error model
 -----------

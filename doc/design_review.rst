@@ -211,8 +211,8 @@ A clean clone's CI run of release 0.3 was read with the netlists of the blocks, 
    * - F3
      - The datasheet gave no input-referred charge noise, no full-scale charge or output swing per corner, no supply rejection and nothing on a detector other than 10 pF.
      - minor
-     - Release 0.5 repairs it. This release adds only the output range per corner (F1).
-     - Release 0.5.
+     - The characteristics give the output noise and the input charge noise of each range in fC and in electrons (the ``noise`` bench runs both ranges and measures the charge gain of ``vout`` at 10 kHz), the full-scale charge of each range and the output swing at full scale at every corner (``inl`` prints the gain from ``out`` to ``vout``, and the model's block runs give the capacitance), and the move of a read for a 50 mV step of ``vdd`` inside a window at tt and fast (the new ``supply_step`` bench). The detector page gives the output noise and the phase margins for a detector of 1 to 100 pF at every corner.
+     - The row ``supply_step_read`` (within 0.5 fC at tt and fast), which makes the CI run carry the supply step. ``tests/test_post_characteristics.py`` checks the charge noise and the read move on known records, and ``tests/test_datasheet.py`` the tables. The detector sweep (``make detector``) was run once outside CI, and its page names the run.
    * - F4
      - ``wolframcup/`` held the decks' measurement beside the layout checks, the flow script, the logic benches' wrapper and the datasheet generators, and the generator imported the model, which imported the measurement back.
      - minor
@@ -261,8 +261,8 @@ The plan for drawing every analog block and assembling the channel as one macro 
    * - D4
      - ``xn1``, ``xota`` and ``xfol`` of the bias are one unit each, so its mirror row cannot be common-centroid.
      - minor
-     - Release 0.5, with the drawn bias.
-     - Release 0.5.
+     - ``xn1``, ``xota`` and ``xfol`` are two 2 um units each and ``xn2`` eight, drawn as sixteen units in one row in the symmetric order D B O B A B F B B F B A B O B D with a dummy at each end, and ``xp3`` and ``xp4`` as one B A A B diffusion with end dummies. The bias resistor went from 56 to 56.3 um to keep 10.16 uA with the narrower units.
+     - The row ``bias_startup`` on the extracted bias in ``signoff/bias.toml`` and in the channel's configuration, at every corner.
    * - D5
      - A PCell check that compares the bounding box of all gates with W and L stops on every multi-finger device.
      - minor

@@ -159,3 +159,8 @@ Layout scripts run at once
 --------------------------
 
 ``make -j4 all`` in a fresh build stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" in the kit's PCell library, which writes and removes that fixed file while it loads. Two layout scripts that start together remove each other's copy. Every layout script now runs under ``flock`` on one lock file, so the PCells load one script at a time, whatever make's job count.
+
+Phase margin with a small detector
+----------------------------------
+
+The detector sweep (``make detector``, doc/detector.rst) found the integrator's phase margin under 60 deg with a detector of 2 pF or less at tt and slow and 5 pF or less at fast, worst 23.6 deg with 1 pF at fast in the reset configuration. A smaller detector raises the loop's feedback factor, so its crossing moves from 8.8 MHz at 10 pF to 37.7 MHz at 1 pF in the low range, towards the OTA's higher poles. Every row of the specification is held with its 10 pF detector, so nothing was changed in this release. With 6 pF the worst margin is 63.9 deg, at fast in the reset configuration (``signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p`` on commit 5673128), so the datasheet gives 6 pF as the least detector capacitance, and a compensation for a bare detector is left to a later release.
