@@ -68,14 +68,15 @@ define record
 	mv $@.part $@
 endef
 
-# crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings
+# crossings of the ranges, run once outside CI, nominal devices; make -j2 crossings LABEL="the tree of 1a2b3c4"
 CROSSING_BENCHES := startup lshift ota_gain follower loop wake inl pedestal leakage
 CROSSING_CORNERS := slow_hot fast_low fast_cold slow_fast_passives fast_slow_passives
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
-	python3 crossings/table.py build/crossings doc/crossings.rst $(CROSSING_BENCHES)
+	test -n "$(LABEL)" || { echo "crossings: LABEL must name the run"; exit 1; }
+	python3 crossings/table.py build/crossings doc/crossings.rst "$(LABEL)" $(CROSSING_BENCHES)
 
 build/crossings/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,crossings/wolframcup.toml,--samples 0)

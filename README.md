@@ -108,7 +108,7 @@ The proof and wake decks still simulate the RTL through d_cosim, not the routed 
 
 Magic extracts a multi-finger transistor as one device a finger, which took the OTA leaf `ota_core` to 80 devices and the follower to 28. `python3 -m layout.fingers` merges the fingers of each transistor in Magic's netlist into one device with `ng`, the junction areas and perimeters summed and every extracted capacitor kept, and `make` writes `build/merged/CELL.spice` for `ota_core`, `gain_boost` and `follower` (29, 7 and 12 devices). `signoff/wolframcup.toml` gives those files to signoff through the `extracted` key, which checks them against the schematic and against Magic's capacitance. The configurations of the blocks alone (`signoff/ota.toml`, `signoff/follower.toml`) judge Magic's own netlists. Parallel units with the same nets, such as the eight source units of the follower, merge into one device too, so a mismatch sample draws once for them where Magic's netlist draws once a finger.
 
-The comparison was run once at tt with nominal devices (`signoff sim CONFIG BENCH --corner tt`, with `signoff/wolframcup.toml` for the merged column and a copy without the `extracted` keys for Magic's), while other runs shared the 8 cores. The leakage runs are at 85 C.
+The comparison was run once in release 0.4, before the bias and the level shifters were drawn, at tt with nominal devices (`signoff sim CONFIG BENCH --corner tt`, with `signoff/wolframcup.toml` for the merged column and a copy without the `extracted` keys for Magic's), while other runs shared the 8 cores. The leakage runs are at 85 C.
 
 | Figure | Bench | merged | Magic's |
 |---|---|---|---|
@@ -123,49 +123,54 @@ The comparison was run once at tt with nominal devices (`signoff sim CONFIG BENC
 
 The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. It sits in the input pair's fingers. Magic's netlist with only the `inn` side of the pair merged reads -0.0108 pA in the low range, as the merged netlist does, and `ota_core` as its schematic reads -0.0058 pA. Neither form draws a gate current above 1e-16 A at an operating point of the OTA alone or in a transient of the pair's devices alone, at 27 C and 85 C, and tightening the solver's tolerances tenfold and a hundredfold or lowering `gmin` to 1e-15 S did not move either figure, so the cause was not found. The difference is 2% of the 2 pA leakage row and 8% of the 0.5 pA budget, and every row is met with either netlist where it was run. A scratch cell of a few multi-finger devices showed the same drain current and gate capacitance in both forms and a drain and source capacitance up to 16% apart, which the PSP model's bulk and well resistances, scaled by `ng`, explain in part.
 
-## Schematic and extracted core (release 0.2)
+## Schematic and extracted channel
 
-The main figures with the core as its schematic and as its extracted layout, from `make compare` in release 0.2, with the OTA and the follower as schematics (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each. The leakage runs are at 85 C. This release did not run it again. Release 0.5 runs it with every block drawn.
+The main figures with every analog block as its schematic and as its extracted layout, from `make compare` on the circuits and layouts of commit 5673128 (`signoff sim signoff/wolframcup.toml BENCH --corner CORNER --samples 0`, with `--schematic` for the schematic column), nominal devices, one run each, while other runs shared the 8 cores. The extracted column simulates the core, the bias and the level shifters as Magic extracts them and the OTA and the follower finger-merged. The kit's 1.2 V cells are schematics in both. The leakage runs are at 85 C.
 
 | Figure | Bench | tt, schematic | tt, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|
-| low-range read, 10 pA for 1 ms | proof | 9.978 fC | 9.951 fC | 11.072 fC | 11.042 fC |
-| high-range read, 10 pA for 1 ms | proof | 9.971 fC | 9.920 fC | 11.038 fC | 10.977 fC |
-| pedestal, nominal sample | pedestal | -1.008 fC | -1.194 fC | -1.442 fC | -1.740 fC |
-| leakage, low range | leakage | -0.0177 pA | -0.0040 pA | -0.0132 pA | -0.0086 pA |
-| leakage, high range | leakage | -0.0104 pA | -0.0328 pA | -0.0176 pA | -0.0198 pA |
-| low-range capacitance | leakage | 1.0057 pF | 1.0081 pF | 0.9054 pF | 0.9079 pF |
+| low-range read, 10 pA for 1 ms | proof | 9.980 fC | 9.957 fC | 11.076 fC | 11.042 fC |
+| high-range read, 10 pA for 1 ms | proof | 9.974 fC | 9.920 fC | 11.041 fC | 10.976 fC |
+| pedestal, nominal sample | pedestal | -0.776 fC | -0.995 fC | -1.226 fC | -1.440 fC |
+| leakage, low range | leakage | -0.0195 pA | -0.0108 pA | -0.0152 pA | -0.0155 pA |
+| leakage, high range | leakage | -0.0391 pA | -0.0259 pA | -0.0262 pA | -0.0296 pA |
+| low-range capacitance | leakage | 1.0056 pF | 1.0081 pF | 0.9054 pF | 0.9079 pF |
 | range ratio | ratio | 7.9997 | 8.0138 | 7.9997 | 8.0153 |
-| noise at `vout` | noise | 0.347 mV | 0.339 mV | 0.410 mV | 0.400 mV |
-| phase margin, worst integrator loop | loop | 76.2 deg | 75.4 deg | 75.1 deg | 74.5 deg |
-| phase margin, worst gain-boost loop | loop | 79.7 deg | 79.6 deg | 79.8 deg | 79.8 deg |
+| noise at `vout`, low range | noise | 0.344 mV | 0.334 mV | 0.405 mV | 0.392 mV |
+| noise at `vout`, high range | noise | 0.110 mV | 0.110 mV | 0.120 mV | 0.121 mV |
+| phase margin, worst integrator loop | loop | 76.1 deg | 75.8 deg | 75.0 deg | 75.0 deg |
+| phase margin, worst gain-boost loop | loop | 79.7 deg | 79.8 deg | 79.9 deg | 80.0 deg |
 
-The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 fF from `sum` to `out` that the coupling bench reads, and about 34 fF to the high range, most of it the 30 fF that the extraction finds between p1 and `out` in the wiring of the bank. Together they move the ratio up by 0.18%.
+The extraction adds 2.4 fF to the low-range capacitance, which matches the 2.32 fF from `sum` to `out` that the coupling bench reads, and about 34 fF to the high range, most of it the 30 fF that the extraction finds between p1 and `out` in the wiring of the bank. Together they move the ratio up by 0.18%. The pedestal moves by 0.2 fC from the schematic, about as it did in release 0.2 with only the core drawn (-1.008 to -1.194 fC at tt). The four make logs of the proof runs were written over by a second make process that had been started on the same targets, which signoff refused ("another run is using"), so the proof figures above are read from the post steps of the four completed runs (`build/compare/proof.*/spec/proof/*/post.log`). The fast proofs end with exit status 1 because `--corner fast` also judges the rows that the specification sets at tt alone, which the nominal capacitance misses there, as in every release.
 
 ## Mismatch at slow and fast
 
-In release 0.2, `make mismatch` ran four benches with the 30 fixed-seed mismatch samples at slow and fast, once, outside CI (configuration `mismatch/wolframcup.toml`, extracted core, the other blocks as schematics). This release did not run it again. Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample.
+`make mismatch` ran four benches with the 30 fixed-seed mismatch samples at slow and fast once, outside CI, on the circuits and layouts of commit 5673128 (configuration `mismatch/wolframcup.toml`, every analog block extracted). Pedestal and ratio give mean - 3 sigma and mean + 3 sigma, the others the least and greatest sample. Every row was met.
 
 | Figure | Bench | Limit | slow | fast |
 |---|---|---|---|---|
-| OTA gain floor, `out` 0.35 to 1.55 V | ota_gain | at least 80 dB | 102.0 to 106.6 dB | 86.2 to 88.3 dB |
-| INL, 10 nA for 100 us | inl | at most 0.15 % | 0.00061 to 0.00082 % | 0.0043 to 0.0047 % |
-| pedestal | pedestal | within 10 fC (stretch 2 fC) | -0.730 to -0.557 fC | -1.923 to -1.566 fC |
-| range ratio | ratio | 7.92 to 8.08 | 8.0042 to 8.0222 | 8.0070 to 8.0249 |
+| OTA gain floor, `out` 0.35 to 1.55 V | ota_gain | at least 80 dB | 101.8 to 105.6 dB | 84.8 to 88.8 dB |
+| INL, 10 nA for 100 us | inl | at most 0.15 % | 0.00061 to 0.00081 % | 0.0042 to 0.0046 % |
+| pedestal | pedestal | within 10 fC (stretch 2 fC) | -0.536 to -0.379 fC | -1.649 to -1.232 fC |
+| range ratio | ratio | 7.92 to 8.08 | 8.0057 to 8.0194 | 8.0085 to 8.0221 |
+
+The gain floor at fast now spans 84.8 to 88.8 dB, against 86.2 to 88.3 dB in release 0.2, because the OTA's bias current comes from the drawn bias cell, whose mismatch moves it from 12.5 to 14.8 uA across the samples.
 
 ## Crossings
 
-In release 0.2, `make crossings` ran the shortest bench of each block once at five crossings of the specification's ranges: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.2 dB of OTA gain floor, 80.8 ns of ADC settling, 73.5 deg of integrator phase margin, 1.09 us of wake and -0.085 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure with its run. The model bench and the sequencer's benches were not run at the crossings. This release did not run the crossings again. The block benches then took their bias current from a source set by the supply, and they now take it from the bias cell. Release 0.5 runs the crossings on the drawn blocks.
+`make crossings` ran the shortest bench of each block once, outside CI, at five crossings of the specification's ranges on the circuits and layouts of commit 5673128, with every analog block extracted and the block benches biased by the drawn bias cell: slow process at 85 C and 3.0 V, fast process at 85 C and 3.0 V and at -40 C and 3.6 V, and slow transistors against fast resistors and capacitors and the reverse. The slow process at -40 C and 3.0 V is the slow corner of every CI run. Every row was met at every crossing. The worst figures were 87.4 dB of OTA gain floor, 60.5 ns of ADC settling, 73.9 deg of integrator phase margin, 1.07 us of wake, 17.1 ps of level-shifter skew and -0.092 pA of high-range leakage. [doc/crossings.rst](doc/crossings.rst) has every figure. The first run of the inl bench at fast process, 3.0 V and 85 C gave no figure, because `build/layout/bias.gds` was being rebuilt when it started; it was run again and is the one on the page. The model bench and the sequencer's benches were not run at the crossings.
 
 ## Drawn blocks
 
-![drawn layout of the core](doc/core_layout.png)
+![drawn layout of the core](doc/core_layout.png) ![drawn layout of ota_core](doc/ota_core_layout.png) ![drawn layout of gain_boost](doc/gain_boost_layout.png) ![drawn layout of the follower](doc/follower_layout.png) ![drawn layout of the bias](doc/bias_layout.png) ![drawn layout of the level shifter](doc/lshift_layout.png)
 
-Each drawn block is a klayout.db script in `layout/` that places the kit's PCells and draws its own wiring, with the layers, via stacks, tie rings and finger groups of `layout/kit.py`. Every transistor that a script places is measured as drawn, finger by finger, against the w/ng and l that it asked for, since the kit's PCells can draw a broken device without an error. `make` writes `build/layout/CELL.gds` for each.
+The plots are drawn at one scale, 4 pixels a micrometre, by `make layout_plots` (`layout/plot.py`). Each drawn block is a klayout.db script in `layout/` that places the kit's PCells and draws its own wiring, with the layers, via stacks, tie rings and finger groups of `layout/kit.py`. Every transistor that a script places is measured as drawn, finger by finger, against the w/ng and l that it asked for, since the kit's PCells can draw a broken device without an error. `make` writes `build/layout/CELL.gds` for each.
 
 The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um pitch, C0 in the centre and the spare position a dummy, inside a ring of 16 dummy units with both plates on `vss`. The seven high-range units share p1 on TopMetal1 and `out` on Metal5. A `vss` guard on TopMetal1 fences C0 from the p1 plates, and `sum` leaves on TopMetal1 between the guard and the spare dummy. The ten switch transistors stand in one row left of the array inside a substrate-tie ring, with TG1 and TGa nearest the `sum` track, and the PMOS of TG1, TGa and TGb each in its own n-well tied to `vref`.
 
 `ota_core` has a PMOS row above a routing channel and an NMOS row below it. Each side of the input pair is two units of eight 31.25 um fingers in an A B B A row with a dummy finger at each end, in an n-well of its own tied to `tail` by a ring, so that no part of the pair is more than 20 um from a well tie (LU.a). The two folding sinks are four units each, interdigitated A B B A A B B A, the top mirror shares its source, and the cascode pairs sit side by side. `gain_boost` is one small cell whose port tracks run its whole width, so that the parent places it twice, mirrored, with each port reached from the same side. `follower` has the reference `xdio` in the middle of its eight source units with a dummy at each end, the reference's cascode, the output cascode and the power-down device in one well on `vdd`, the follower PMOS in its own well tied to `out`, both rppd resistors between dummy strips, and the 2 pF cmim of the cascode filter.
+
+`bias` has its NMOS mirror as sixteen 2 um units in one row inside a substrate-tie ring, in the order D B O B A B F B B F B A B O B D, where A is `xn1`, B `xn2`, O and F the outputs to the OTA and the follower and D a dummy, so that every device's units share one centroid. The rppd resistor lies beside the row between two dummy strips, in the corner away from the start-up devices, which have a ring of their own above it. `xp3` and `xp4` are one B A A B diffusion of 8 um fingers with a dummy finger at each end, in the `vdd` well with the power-down switches, and the 100 um long pull-up `xleak` runs along the top in a well of its own. `lshift` is one cell of 27 by 18 um that the channel places five times. The latch pair shares its source in the middle of an NMOS row and a PMOS row, the pass gate and the inverter of the `y` path stand at the same distances from that axis as the two inverters of the `yb` path, and `y` and `yb` run the whole width on Metal4 tracks of equal length.
 
 | Block | Size | Devices (Magic, merged) | Wiring (Magic) | Configuration and row | LU.b, farthest N+ | Margin beside wide metal |
 |---|---|---|---|---|---|---|
@@ -173,6 +178,8 @@ The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um
 | ota_core | 134 x 98 um | 80, 29 | 757 fF | `signoff/ota.toml`, ota_gain_floor | 16.7 um | 0.16 um |
 | gain_boost | 27 x 42 um | 7, 7 | 66 fF | `signoff/ota.toml` | 4.1 um | 0.16 um |
 | follower | 115 x 54 um | 28, 12 | 255 fF | `signoff/follower.toml`, adc_settling | no N+ outside a well | 0.36 um |
+| bias | 113 x 33 um | 34 (20 NMOS, 11 PMOS, 3 rppd, with 4 MOS and 2 resistor dummies), not merged | 182 fF | `signoff/bias.toml`, bias_startup | 3.5 um | 0.16 um |
+| lshift | 27 x 18 um | 15, not merged | 46 fF | `signoff/lshift.toml`, lshift_skew | 2.6 um | 0.16 um |
 
 Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of d8c722b and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 87.0 dB against 80 dB) and the follower's settling (48.8, 63.5 and 35.1 ns against 100 ns). `make test` runs `python3 -m layout.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
 
@@ -201,9 +208,9 @@ The tests are the unit tests of the measurement code, the model, the finger merg
 
     make test
 
-`make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs, comments, and the structure of the OTA layout scripts with the same GDS, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs, comments, and the structure of the OTA layout scripts with the same GDS, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
-Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch` and `make -j2 compare`. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
 ## Tools
 
@@ -231,7 +238,7 @@ The project needs these tools on the machine:
 | `benches/` | one ngspice deck a bench, with the shared detector fixture, the ADC load and the co-simulated sequencer, and the sequencer's two Icarus benches with their wrapper `seq_bench.py` |
 | `wolframcup/` | the measurement code that turns the decks' waveforms into figures, and the coupling figure of an extracted netlist; it imports nothing outside itself |
 | `signoff/` | the sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
-| `crossings/`, `mismatch/` | configurations for the runs outside CI, and the writer of the crossings page |
+| `crossings/`, `mismatch/`, `detector/` | configurations and writers of the runs outside CI: the crossings page, the mismatch runs, and the page of the detector sweep |
 | `tests/` | unit tests, test layouts, netlists and reports in `tests/cases/`, and the planted test bugs |
 | `doc/` | the datasheet with its generated table and plots, their generators (`datasheet.py`, `plots.py`, and `records.py` for the model records), the model records, the design review, the design failures, the crossings and the layout plots |
 
