@@ -250,7 +250,7 @@ def page(values, sets, label, run):
         "",
         "A step of ``vdd`` inside a window moves the read, since ``out`` and ``vout`` follow the supply a little. "
         "The ``supply_step`` bench of the same run integrates no charge in the low range with the controls held by "
-        "bench sources, steps ``vdd`` by 50 mV with a 1 us edge in the middle of the window, and gives the read less "
+        "bench sources, steps ``vdd`` by 50 mV with a 1 us edge 4 us into a 12 us window, and gives the read less "
         "that of a window with a steady supply.",
         "",
         corner_table(run, SUPPLY_STEP, SUPPLY_STEP_CORNERS),

@@ -292,9 +292,85 @@ The plan for drawing every analog block and assembling the channel as one macro 
      - The block benches set their bias current from the supply alone, so at fast process, 85 C and 3.0 V they gave about 7 uA where the bias gives about 13 uA.
      - minor
      - ``ota_gain`` and ``follower`` take their current from the ``bias`` cell on a supply of its own and print it (``i_bias_ua``).
-     - ``signoff/ota.toml`` and ``signoff/follower.toml`` at every corner. The crossings are run again in release 0.5.
+     - ``signoff/ota.toml`` and ``signoff/follower.toml`` at every corner, and the crossings of release 0.5, in which every row was met with the block benches on the drawn bias cell (doc/crossings.rst).
    * - D11
      - 12 bits over 1 V do not hold the 1.11 V that 1 pC gives at fast with the spread of ``vout`` over the corners.
      - minor
      - None in this release. The range is for the ADC's own plan, and this release gives the measured range of ``vout`` per corner (F1).
      - The ADC's plan, reviewed before it is built.
+
+Review of release 0.4
+---------------------
+
+A clean clone's CI run of release 0.4 was read with the netlists of the new leaves, their layout scripts and plots, and the loop, train and wake waveforms at every corner. The model bench was run once more on Magic's own netlists, and the channel once with larger detectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - On Magic's own netlists the model's agreement error is 0.044 mV at tt against 0.007 mV on the merged ones, with the OTA's offset and gain the same in both, so about 0.037 pA out of ``sum`` appears only in a transient.
+     - minor
+     - Release 0.7: the slope of every inner node of ``ota_core`` and of the pair's well over the leakage window in both netlist forms, and the cause removed or stated.
+     - Release 0.7.
+   * - G2
+     - No record says how the 16-clock reset clears a full-scale high-range window as the detector grows with its cable, and a large detector leaves a residue far above 1 mV.
+     - serious
+     - Release 0.7: a sweep of the detector at every corner on the drawn macro, and the largest detector that the reset clears within 1 mV in the datasheet. This release gives the noise and phase margins from 1 to 100 pF (doc/detector.rst).
+     - Release 0.7.
+   * - G3
+     - The same commit summed 94.4 CPU-minutes in the project's run and 124.5 on a slower machine, so the 150 CPU-minute budget is nearer than one run suggests.
+     - minor
+     - Release 0.6: the CPU time of each bench in the README, from one run. This release records the sum of its CI run (92.9 CPU-minutes).
+     - Release 0.6.
+
+Review of the plan for the macro
+--------------------------------
+
+The plan for the channel macro was read with the earlier reviews, the tool notes and the built project, with Magic's LEF writer, signoff's lef check and one extraction tried on copies of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Magic's LEF writer wrote no pin and obstructed each layer only over its own shapes, which leaves chip wiring free to cross C0's ``sum`` plate, and signoff's lef check passed that abstract.
+     - serious
+     - Release 0.6: the layout script writes the LEF from its own outline and pins, each layer's obstruction the outline less each pin grown by the layer's spacing.
+     - Release 0.6.
+   * - H2
+     - The loop deck's estimate of the five nets between the OTA's leaves would not bound their drawn routes in the macro.
+     - serious
+     - Release 0.6: a row of the macro's configuration holds each net's extracted capacitance at or below the loop deck's estimate.
+     - Release 0.6.
+   * - H3
+     - The coupling measurement names its nets itself, which the macro's flat netlist names otherwise.
+     - minor
+     - Release 0.6: net names as arguments.
+     - Release 0.6.
+   * - H4
+     - The model bench's channel runs would join extracted leaves with ideal wires once the route loads go.
+     - minor
+     - Release 0.6: the channel among the model bench's cells.
+     - Release 0.6.
+   * - H5
+     - A testbench netlisted by xschem and run outside signoff simulates the schematic and passes with swapped pins.
+     - minor
+     - Release 0.7: the netlisted testbench runs as a deck of the macro's configuration with a row on its read.
+     - Release 0.7.
+   * - H6
+     - 0.1 fF from ``sum`` to each of ``rst_h``, ``rst_hb`` and ``s3_h`` allows 0.66 to 0.72 fC, against the budget's 0.5 fC.
+     - minor
+     - Release 0.6: one row on the three together, at most 0.14 fF.
+     - Release 0.6.
+

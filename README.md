@@ -2,7 +2,7 @@
 
 wolframcup is one channel of a dual-range gated charge integrator on IHP SG13G2 that reads a tungsten Faraday cup at picoampere level. The detector current flows into a summing node held at a 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and eight units in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower drives the ADC sampling load, a beta-multiplier bias feeds the OTA and the follower, and a 1.2 V SystemVerilog sequencer drives every switch through level shifters. The analog path uses 3.3 V sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C.
 
-This is release 0.4. The whole channel is hand-written transistor-level SPICE. The switch-and-capacitor core, the OTA (two leaves, `ota_core` and `gain_boost`) and the output follower are drawn by klayout.db scripts of their own (`layout/core.py`, `layout/ota_core.py`, `layout/gain_boost.py`, `layout/follower.py`) that share `layout/kit.py`. Each drawn block passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own, and every bench of the channel simulates it extracted. The bias and the level shifters are still schematics, and are drawn in the next release. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
+This is release 0.5. The whole channel is hand-written transistor-level SPICE, and every analog block is drawn by a klayout.db script of its own (`layout/core.py`, `layout/ota_core.py`, `layout/gain_boost.py`, `layout/follower.py`, `layout/bias.py`, `layout/lshift.py`) that shares `layout/kit.py`. Each drawn block passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own with one row on the block alone, and every bench of the channel simulates every analog block extracted, with only the kit's 1.2 V cells as schematics. The channel is not yet assembled as one drawn macro. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                  vref 1.5 V ───────────────┬──────────────────┐
@@ -20,56 +20,66 @@ This is release 0.4. The whole channel is hand-written transistor-level SPICE. T
 
 ## Results
 
-Every figure below comes from the CI run of commit d8c722b (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/core.toml`, `signoff/follower.toml`, `signoff/ota.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The core, follower and OTA configurations ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with every row met and one planted fault entry open as a listed miss (Planted faults below). The Layout column says which drawn blocks the bench holds as extracted netlists. The channel benches simulate the core as Magic extracts it and the OTA and the follower with each transistor's fingers merged (Merged and Magic's netlists below). The bias, the level shifters and the kit's 1.2 V cells are always their schematics, which is why signoff's own tables label every channel figure "schematic". Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
+Every figure below comes from the CI run of commit ede5695 (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/bias.toml`, `signoff/core.toml`, `signoff/follower.toml`, `signoff/lshift.toml`, `signoff/ota.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The five configurations of the drawn blocks ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with all 35 row items met and one planted fault entry open as a listed miss (Planted faults below). Every channel bench simulates every analog block extracted: the core, the bias and the five level shifters as Magic extracts them, and the OTA and the follower with each transistor's fingers merged (Merged and Magic's netlists below). Only the kit's 1.2 V buffer and inverter in front of each level shifter are their schematics, which is why signoff's own tables label the channel's figures "schematic". The Layout column names the drawn blocks of a block bench. Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
 
 | Row | Bench | Layout | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
-| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | core, OTA, follower | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.96 fC | 9.05 fC | 11.04 fC | met |
-| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | core, OTA, follower | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.92 fC | 9.01 fC | 10.98 fC | met |
-| leakage, low range, 85 C | leakage | core, OTA, follower | within 2 pA | -0.011 pA | -0.014 pA | -0.015 pA | met |
+| read_low_typ, read_low: 10 pA for 1 ms, low range | proof | every analog block | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.96 fC | 9.05 fC | 11.04 fC | met |
+| read_high_typ, read_high: 10 pA for 1 ms, high range | proof | every analog block | 9.5 to 10.5 fC at tt, 6.5 to 13.5 fC | 9.92 fC | 9.01 fC | 10.98 fC | met |
+| leakage, low range, 85 C | leakage | every analog block | within 2 pA | -0.011 pA | -0.014 pA | -0.016 pA | met |
 | leakage, core alone, 85 C (`signoff/core.toml`) | core_leakage | core | within 2 pA | -0.0177 pA | -0.0259 pA | -0.0066 pA | met |
-| pedestal (stretch: within 2 fC), 30 samples | pedestal | core, OTA, follower | within 10 fC | -1.31 to -1.08 fC | | | met, stretch met |
-| range_ratio, 30 samples | ratio | core, OTA, follower | 7.92 to 8.08 | 8.0055 to 8.0234 | | | met |
-| inl, 10 nA for 100 us | inl | core, OTA, follower | at most 0.15 % | 0.0018 % | 0.00071 % | 0.0044 % | met |
-| wake, `en` to `vout` within 1 mV, either range | wake | core, OTA, follower | at most 2 us | 1.007 us | 1.173 us | 0.874 us | met |
-| noise at `vout` | noise | core, OTA, follower | at most 0.5 mV | 0.335 mV | 0.271 mV | 0.394 mV | met |
-| active_current | supply | core, OTA, follower | at most 400 uA at tt | 285 uA | | | met |
-| powerdown_current, 85 C (stretch) | supply | core, OTA, follower | at most 0.5 uA | 0.0071 uA | 0.00086 uA | 0.047 uA | met |
-| phase_margin, worst integrator loop | loop | core, OTA, follower | at least 60 deg | 75.8 deg | 75.3 deg | 75.1 deg | met |
-| bias_startup | startup | none | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| model_agreement: model less transistors, 10 pA for 1 ms, low range | model | core, OTA, follower | within 0.5 mV | 0.0073 mV | 0.0066 mV | 0.0153 mV | met |
+| pedestal (stretch: within 2 fC), 30 samples | pedestal | every analog block | within 10 fC | -1.10 to -0.88 fC | | | met, stretch met |
+| range_ratio, 30 samples | ratio | every analog block | 7.92 to 8.08 | 8.0069 to 8.0206 | | | met |
+| inl, 10 nA for 100 us | inl | every analog block | at most 0.15 % | 0.0018 % | 0.00069 % | 0.0044 % | met |
+| wake, `en` to `vout` within 1 mV, either range | wake | every analog block | at most 2 us | 0.984 us | 1.158 us | 0.847 us | met |
+| noise at `vout` | noise | every analog block | at most 0.5 mV | 0.334 mV | 0.271 mV | 0.392 mV | met |
+| active_current | supply | every analog block | at most 400 uA at tt | 285 uA | | | met |
+| powerdown_current, 85 C (stretch) | supply | every analog block | at most 0.5 uA | 0.0071 uA | 0.00086 uA | 0.047 uA | met |
+| phase_margin, worst integrator loop | loop | core, OTA, bias, follower | at least 60 deg | 75.8 deg | 75.4 deg | 75.0 deg | met |
+| bias_startup, also `signoff/bias.toml` | startup | bias | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
+| model_agreement: model less transistors, 10 pA for 1 ms, low range | model | every analog block | within 0.5 mV | 0.0069 mV | 0.0074 mV | 0.0061 mV | met |
 | sequencer_bench: failed checks | seq_bench (Icarus) | none | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after `rst_n` | seq_reset (Icarus) | none | 0 | 0 | | | met |
 | sequencer_route: violations after detailed routing | seq_flow | none | 0 | 0 | | | met |
 | sequencer_setup: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 8.20 ns | | | met |
 | sequencer_hold: worst of slow and fast, 5% derate | seq_flow | none | at least 0 ns | 0.198 ns | | | met |
-| model_leakage (project): the model's leakage, low range, 85 C | model | core, OTA, follower | within 2 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
-| model_leakage_high (project): the same, high range | model | core, OTA, follower | within 2 pA | -0.054 pA | -0.057 pA | -0.042 pA | met |
-| model_leakage_budget (project): the model's leakage, low range, 85 C | model | core, OTA, follower | within 0.5 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
-| leakage_high (project): high range, 85 C | leakage | core, OTA, follower | within 2 pA | -0.027 pA | -0.094 pA | -0.038 pA | met |
-| boost_phase_margin (project): worst gain-boost loop | loop | core, OTA, follower | at least 60 deg | 79.8 deg | 79.4 deg | 80.0 deg | met |
-| wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | core, OTA, follower | at most 2 us | 1.501 us | 1.501 us | 1.501 us | met |
-| wake_level (project): `vout` less its settled level as the reset opens | wake | core, OTA, follower | within 1 mV | -0.0055 mV | -0.042 mV | -0.0008 mV | met |
-| train_read_error (project): six windows at the shortest spacing, worst read against its charge | train | core, OTA, follower | within 0.1 % | 0.0023 % | 0.0016 % | 0.0026 % | met |
+| model_leakage (project): the model's leakage, low range, 85 C | model | every analog block | within 2 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
+| model_leakage_high (project): the same, high range | model | every analog block | within 2 pA | -0.054 pA | -0.057 pA | -0.042 pA | met |
+| model_leakage_budget (project): the model's leakage, low range, 85 C | model | every analog block | within 0.5 pA | -0.016 pA | -0.025 pA | -0.0056 pA | met |
+| leakage_high (project): high range, 85 C | leakage | every analog block | within 2 pA | -0.026 pA | -0.092 pA | -0.030 pA | met |
+| boost_phase_margin (project): worst gain-boost loop | loop | core, OTA, bias, follower | at least 60 deg | 79.8 deg | 79.4 deg | 80.0 deg | met |
+| wake_open (project): `en` to the reset's opening, `gate` raised with `en` | wake | every analog block | at most 2 us | 1.5015 us | 1.5015 us | 1.5015 us | met |
+| wake_level (project): `vout` less its settled level as the reset opens | wake | every analog block | within 1 mV | -0.0002 mV | -0.033 mV | 0.0031 mV | met |
+| train_read_error (project): six windows at the shortest spacing, worst read against its charge | train | every analog block | within 0.1 % | 0.0023 % | 0.0016 % | 0.0026 % | met |
 | sum_coupling (project, `signoff/core.toml`): `sum` to `out` and p1 | coupling | core | at most 3 fF | 2.48 fF | | | met |
-| noise_operating_point (project) | noise | core, OTA, follower | 1 | 1 | 1 | 1 | met |
-| ratio_resolution (project): 1% more low-range charge | ratio | core, OTA, follower | 0.9 to 1.1 % at tt | 1.0000 % | | | met |
-| ota_gain_floor (project), `out` 0.35 to 1.55 V, also `signoff/ota.toml` | ota_gain | OTA | at least 80 dB | 97.9 dB | 104.1 dB | 87.0 dB | met |
-| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV, also `signoff/follower.toml` | follower | follower | at most 100 ns | 48.8 ns | 63.5 ns | 35.1 ns | met |
-| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | core, OTA, follower | 95 to 105 fC at tt | 99.62 fC | | | met |
-| regate_residual (project): 8 pC then a 16-clock reset | regate | core, OTA, follower | within 1 mV | 0.0000004 mV | -0.00010 mV | -0.000081 mV | met |
+| noise_operating_point (project) | noise | every analog block | 1 | 1 | 1 | 1 | met |
+| ratio_resolution (project): 1% more low-range charge | ratio | every analog block | 0.9 to 1.1 % at tt | 1.0000 % | | | met |
+| ota_gain_floor (project), `out` 0.35 to 1.55 V, also `signoff/ota.toml` | ota_gain | OTA, bias | at least 80 dB | 97.9 dB | 104.1 dB | 86.7 dB | met |
+| adc_settling (project): follower and 2 pF, 1 V step, to 0.1 mV, also `signoff/follower.toml` | follower | follower, bias | at most 100 ns | 49.0 ns | 63.9 ns | 34.6 ns | met |
+| lshift_skew (project): `y` against `yb` of the reset's shifter, behind the kit's cells, also `signoff/lshift.toml` | lshift | level shifter | at most 100 ps | 11.9 ps | 12.7 ps | 14.3 ps | met |
+| supply_step_read (project): read move for a 50 mV step of `vdd` in a window, as input charge | supply_step | every analog block | within 0.5 fC at tt and fast | -0.092 fC | | -0.090 fC | met |
+| short_read_typ (project): 10 nA for 10 us, beam 8 clocks after gate | short | every analog block | 95 to 105 fC at tt | 99.62 fC | | | met |
+| regate_residual (project): 8 pC then a 16-clock reset | regate | every analog block | within 1 mV | 0.0000007 mV | 0.000018 mV | -0.000019 mV | met |
 
-The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows of the channel and the core differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. The model's leakage is the core's current into `sum` with `out` at the reset level, less the OTA offset over the detector's 100 GOhm. The block benches `ota_gain` and `follower` take their bias current from the bias cell, as the channel does. Every row of the specification is met at every corner.
+The reads are taken with the nominal capacitance (1 pF and 8 pF), so the slow and fast figures carry the cap_cmim corners of about +11% and -9%. The leakage and pedestal benches measure the capacitance in the same run. The two leakage rows of the channel and the core differ in what they hold: the channel's is the input-equivalent current with the OTA holding `sum`, and the core's is the current into `sum` held at 1.5 V by a bench source with `out` at the end of the 1 V swing. The model's leakage is the core's current into `sum` with `out` at the reset level, less the OTA offset over the detector's 100 GOhm. The block benches `ota_gain` and `follower` take their bias current from the extracted bias cell, as the channel does. The skew of the level shifter is judged in its own bench, one shifter behind the kit's buffer and inverter into the gates of TG1 and TG2, since no channel bench measures it. Every row of the specification is met at every corner.
 
-### Output range
+### Output range, full scale and noise
 
-The `inl` bench integrates 1 pC (10 nA for 100 us) in the low range and prints `vout` at the reset level and at its lowest. An ADC on `vout` must take this range, with mismatch and the pedestal on top.
+The `inl` bench integrates 1 pC (10 nA for 100 us) in the low range and prints `vout` at the reset level and at its lowest, and the gain from `out` to `vout` over that ramp. An ADC on `vout` must take this range, with mismatch and the pedestal on top. The full scale of a range is the charge that moves `out` by the specification's 1 V, from the capacitance that the model's block runs measure. The `noise` bench gives the `.noise` estimate at `vout` in each range and the input charge noise, the output noise over the charge gain that the same bench measures at 10 kHz. The `supply_step` bench steps `vdd` by 50 mV with a 1 us edge 4 us into a 12 us low-range window with no input, and gives the read less that of a window with a steady supply.
 
-| `vout` (CI run of d8c722b) | tt | slow | fast |
+| CI run of ede5695 | tt | slow | fast |
 |---|---|---|---|
-| at the reset level | 2.283 V | 2.370 V | 2.206 V |
-| after 1 pC, low range | 1.291 V | 1.467 V | 1.105 V |
+| `vout` at the reset level | 2.283 V | 2.369 V | 2.207 V |
+| `vout` after 1 pC, low range | 1.290 V | 1.466 V | 1.106 V |
 | swing for 1 pC | 0.992 V | 0.903 V | 1.101 V |
+| gain from `out` to `vout` | 0.9989 | 0.9990 | 0.9987 |
+| full-scale charge, low range and high range | 1.007 and 8.067 pC | 1.106 and 8.865 pC | 0.907 and 7.269 pC |
+| output noise, low range and high range | 0.334 and 0.110 mV | 0.271 and 0.097 mV | 0.392 and 0.121 mV |
+| input charge noise, low range | 0.337 fC, 2101 e | 0.300 fC, 1875 e | 0.356 fC, 2223 e |
+| input charge noise, high range | 0.892 fC, 5567 e | 0.859 fC, 5359 e | 0.880 fC, 5491 e |
+| read move for `vdd` 50 mV up and down, as input charge | -0.092 and 0.088 fC | | -0.090 and 0.079 fC |
+
+The detector sweep of [doc/detector.rst](doc/detector.rst) (`make detector`, once outside CI, on the circuits and layouts of commit 5673128) gives the noise and the phase margins for a detector of 1 to 100 pF at every corner. The integrator's phase margin falls under 60 deg below 6 pF (63.9 deg at 6 pF at fast, `signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p`), and the low-range noise passes 0.5 mV between 10 and 20 pF at tt and fast, so a detector of 6 to 10 pF meets every row, and a larger one reads with more noise ([doc/failures.rst](doc/failures.rst), phase margin with a small detector).
 
 ### Window train
 
@@ -81,26 +91,26 @@ The `train` bench runs the sequencer in ngspice through six windows at the short
 
 The `model` bench of `signoff/wolframcup.toml` is one command (`python3 -m model.bench`) that lists the channel's leaves in `cell` and simulates them through signoff's header and netlist at each corner: the extracted core alone (capacitance of each range, capacitance at `sum`, leakage of each range), the OTA on its own bias (gain and offset at the reset level), the follower on its own bias (gain and offset), the follower into the bench's ADC load sampled at two levels 10 mV apart (G_adc), the channel's pedestal in each range, and the channel's `.noise` spectrum. Beside them it runs one low-range window of 10 pA for 1 ms on the transistors, with controls from bench sources, and reads it through the ADC load as the proof does. It prints the model's read through the ADC less the transistors' as `err_mv`, and the model's leakage, which the rows `model_leakage` and `model_leakage_budget` judge again at 85 C, because the agreement row cannot see a fault that moves the model and the transistors together. Each run writes its parameters to `parameters.json` in its run folder. The slow run took about one minute in the CI run, and the bench has 5 minutes.
 
-| Parameter (CI run of d8c722b, block runs) | tt 27 C | slow -40 C | fast 85 C |
+| Parameter (CI run of ede5695, block runs) | tt 27 C | slow -40 C | fast 85 C |
 |---|---|---|---|
 | low-range capacitance | 1.0066 pF | 1.1064 pF | 0.9068 pF |
 | high-range capacitance | 8.067 pF | 8.865 pF | 7.269 pF |
 | OTA gain at the reset level | 110.5 dB | 111.2 dB | 110.5 dB |
-| follower gain | 0.9989 | 0.9990 | 0.9988 |
-| bench ADC gain G_adc | 1.0036 | 1.0031 | 1.0039 |
-| pedestal at `vout`, low range | 1.186 mV (-1.20 fC) | 0.579 mV (-0.64 fC) | 1.918 mV (-1.74 fC) |
+| follower gain | 0.9989 | 0.9990 | 0.9989 |
+| bench ADC gain G_adc | 1.0036 | 1.0032 | 1.0039 |
+| pedestal at `vout`, low range | 0.987 mV (-0.99 fC) | 0.417 mV (-0.46 fC) | 1.586 mV (-1.44 fC) |
 | model read of 10 pA for 1 ms, low range, through the ADC | 9.955 mV | 9.056 mV | 11.051 mV |
-| transistor read of the same window | 9.948 mV | 9.049 mV | 11.036 mV |
+| transistor read of the same window | 9.948 mV | 9.048 mV | 11.045 mV |
 
-In release 0.3 the model read 0.3% low at every corner. The window train showed why: reads through the bench ADC are 0.3 to 0.4% larger than the same reads of `vout`, from the ADC switch's charge, and the model had no such term. With G_adc the model reads 0.07 to 0.14% high. `make records RUN=... LABEL=...` turns the parameters of one run into [doc/model_records.rst](doc/model_records.rst): the read error from 1 pA to 10 nA in both ranges, the error against the window length from 10 us to 10 ms, the noise and the pedestal per range at each corner, each labelled as a model figure. These records are reads of `vout`, without the bench ADC. The committed page and plots come from the CI run of d8c722b.
+In release 0.3 the model read 0.3% low at every corner. The window train showed why: reads through the bench ADC are 0.3 to 0.4% larger than the same reads of `vout`, from the ADC switch's charge, and the model had no such term. With G_adc the model reads 0.06 to 0.08% high. `make records RUN=... LABEL=...` turns the parameters of one run into [doc/model_records.rst](doc/model_records.rst): the read error from 1 pA to 10 nA in both ranges, the error against the window length from 10 us to 10 ms, the noise and the pedestal per range at each corner, each labelled as a model figure. These records are reads of `vout`, without the bench ADC. The committed page and plots come from the CI run of ede5695.
 
 ## Sequencer
 
 `rtl/sequencer.sv` is synthesisable SystemVerilog. Its clock gate is a module of its own (`rtl/clock_gate.sv`, a latch and an AND for simulation), which the flow replaces with the kit's clock-gating cell sg13g2_lgcp_1.
 
-- `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run of d8c722b it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
+- `seq_bench` (`benches/seq_bench.sv`, Icarus) runs the sequencer beside a reference model that predicts every output and the gated clock on every clock from the inputs, through the directed cases of both reviews and 6000 seeded random input changes, and asserts the two break-before-make pairs and that the range and `pd` move only with the reset closed. In the CI run of ede5695 it made 1,447,768 checks with no failure, and the random part reached each of its 11 coverage marks at least 53 times.
 - `seq_reset` (`benches/seq_reset.sv`, Icarus) asserts `rst_n` in 300 seeded trials with the inputs at random levels, from power-up in the first, and counts unknown outputs from then on. It sampled 623,056 outputs with no unknown.
-- `seq_flow` (`python3 -m flow.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run of d8c722b the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
+- `seq_flow` (`python3 -m flow.seq_flow`, or `make seq_flow`) runs the stock OpenROAD flow of `$FLOW_HOME` on platform ihp-sg13g2 with `flow/config.mk` and `flow/sequencer.sdc`: 10 MHz, CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5% derate, a fixed seed, and outputs in `build/seq_flow`. A timing session on the routed design reports each corner with the flow's SPEF. In the CI run of ede5695 the route had no violation, the worst setup slack was 8.20 ns (slow) and the worst hold slack 0.198 ns (fast), and the routed netlist held one sg13g2_lgcp_1 (228 instances after global routing). The flow extracts one SPEF, so both corners use the same wiring parasitics.
 
 The proof and wake decks still simulate the RTL through d_cosim, not the routed netlist.
 
@@ -181,20 +191,20 @@ The core measures 249 by 168 um. The eight units sit in a 3 x 3 array at a 34 um
 | bias | 113 x 33 um | 34 (20 NMOS, 11 PMOS, 3 rppd, with 4 MOS and 2 resistor dummies), not merged | 182 fF | `signoff/bias.toml`, bias_startup | 3.5 um | 0.16 um |
 | lshift | 27 x 18 um | 15, not merged | 46 fF | `signoff/lshift.toml`, lshift_skew | 2.6 um | 0.16 um |
 
-Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of d8c722b and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 87.0 dB against 80 dB) and the follower's settling (48.8, 63.5 and 35.1 ns against 100 ns). `make test` runs `python3 -m layout.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
+Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the CI run of ede5695 and judges its row on the block alone at tt, slow and fast: the core's leakage into `sum` at 85 C (-0.0066 to -0.0259 pA) and its coupling from `sum` to `out` and p1 (2.48 fF against 3 fF), the OTA's gain floor (97.9, 104.1 and 86.7 dB against 80 dB), the follower's settling (49.0, 63.9 and 34.6 ns against 100 ns), the bias current after a supply ramp and after power-down over its operating point (1.00 at every corner, against 0.98 to 1.02) and the level shifter's skew (11.9, 12.7 and 14.3 ps against 100 ps). `make test` runs `python3 -m layout.kit_rules build/layout/CELL.gds CELL --check` on every drawn block, which measures two rules of the kit in the project's own script: LU.b (N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The follower holds only PMOS in wells, so LU.b has nothing to judge there.
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
-| Fault | Configuration | Patch | Must fail | Result in the CI run of d8c722b |
+| Fault | Configuration | Patch | Must fail | Result in the CI run of ede5695 |
 |---|---|---|---|---|
 | C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught |
 | gain-boost compensation left out, in the schematic and the layout script of `gain_boost` | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` (GDS and merged netlist rebuilt) | row `boost_phase_margin` | caught, 49.0 to 50.0 deg |
 | noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught |
 | s3 closing in the clock where the reset opens | `signoff/wolframcup.toml` | `tests/faults/overlap_s3.patch` | row `sequencer_bench` | caught, 1436 failed checks |
 | wells of the TG1 and TGa PMOS at `vdd`, in the schematic and the layout script | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage` (2 pA) | not caught, listed miss: the model's leakage reads 0.43 to 1.15 pA |
-| the same patch | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage_budget` (0.5 pA) | caught at tt and fast, 0.54 and 1.15 pA |
+| the same patch | `signoff/wolframcup.toml` | `tests/faults/tg_wells_at_vdd.patch` (GDS rebuilt) | row `model_leakage_budget` (0.5 pA) | caught at two of three corners, up to 1.15 pA at fast |
 
 The well fault was meant to take the model's leakage past the specification's 2 pA, as the design review had worked out (3.4 pA at fast, 85 C, from the sizes of the first cut). On the extracted core it reaches 1.15 pA at fast, 85 C, and the schematic of the same slip reads 2.2 pA, because the kit's HV PMOS model takes a shorter gate overlap for post-layout devices. The entry against the 2 pA row stays in the configuration and in `signoff/pending` as a listed miss, and a second entry with the same patch fails the model's leakage budget of 0.5 pA. With the patch the agreement row stayed met in release 0.3 (-0.026 mV at fast, in `signoff sim signoff/wolframcup.toml model --corner fast` on a patched copy), which shows why the model's leakage needs a row of its own. [doc/failures.rst](doc/failures.rst) has the details.
 
@@ -204,11 +214,11 @@ The main job is the proof at the typical corner, which runs the sequencer in ngs
 
     make proof
 
-The tests are the unit tests of the measurement code, the model, the finger merge, the sequencer benches' wrapper and the flow's report reading, the kit-rule measurement of every drawn block, then the whole sign-off on every configuration in `signoff/`:
+The tests are the unit tests of the measurement code, the model, the finger merge, the sequencer benches' wrapper, the flow's report reading, the datasheet's generators and the detector page's writer, the kit-rule measurement of every drawn block, then the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of d8c722b (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1304 s of wall time and 94.4 CPU-minutes (92.3 user and 2.2 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A second run on commit 90ecfb1, after changes to the generators, the docs, comments, and the structure of the OTA layout scripts with the same GDS, gave the same figures in 1191 s and 88.6 CPU-minutes (86.9 user and 1.7 system). The slow proof took 17.6 minutes of the first run, and its bench has 45. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of ede5695 (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1396 s of wall time and 92.9 CPU-minutes (91.2 user and 1.7 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The sign-off of the channel took 1110 s of it for its rows and 153 s for its planted faults. Release 0.4 summed 88.6 and 94.4 CPU-minutes in two runs on this machine, so what this release adds (the extracted bias and level shifters, their two configurations, the level-shifter and supply-step benches and the high-range noise) stays within the spread between runs. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
