@@ -85,15 +85,6 @@ def read_values(path):
     return values
 
 
-def bench_figures(path, names):
-    """figures that a bench's post step printed as name = number"""
-    try:
-        figures = read_scalars(path)
-        return {name: figures[name] for name in names}
-    except MeasureError as error:
-        raise DatasheetError(str(error)) from None
-
-
 # quantity, bench, value from the bench's figures at one corner, unit, decimals
 OUTPUT_RANGE = [
     ("``vout`` at the reset level", "inl", lambda f: f["vout_reset_v"], "V", 3),
@@ -158,9 +149,14 @@ def corner_table(run, rows, corners=CORNERS):
     return "\n".join(lines)
 
 
+def own_temperature(sets):
+    """each corner's parameter set at the corner's own temperature, without the extra runs at 85 C"""
+    return {p.corner: p for p in sets.values() if not (p.corner != "fast" and p.temp == 85)}
+
+
 def full_scale(sets):
     """the charge of 1 V at out in each range, from the capacitance of the model's block runs at each corner"""
-    own = {p.corner: p for p in sets.values() if not (p.corner != "fast" and p.temp == 85)}
+    own = own_temperature(sets)
     missing = [corner for corner in CORNERS if corner not in own]
     if missing:
         raise DatasheetError(f"no model parameters at {', '.join(missing)}")
@@ -209,10 +205,9 @@ def page(values, sets, label, run):
             least = greatest = None
         row_lines.append((quantity, source, number(least), number(typical), number(greatest), values[name]["unit"]))
 
-    corner_sets = [p for p in sets.values() if not (p.corner != "fast" and p.temp == 85)]
     model_lines = []
     for quantity, unit, value in PARAMETERS:
-        by_corner = [(p.corner, value(p)) for p in corner_sets]
+        by_corner = [(p.corner, value(p)) for p in own_temperature(sets).values()]
         least, typical, greatest = spread(by_corner)
         model_lines.append((quantity, "block runs", number(least), number(typical), number(greatest), unit))
 

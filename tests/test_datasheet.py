@@ -164,8 +164,9 @@ def test_full_scale_needs_every_corner():
 
 @pytest.mark.parametrize("text", ["vout_reset_v = 2.283\n", "vout_reset_v = 2.283\nvout_min_v = low\n",
                                   "vout_reset_v = 2.283\nnote: something\nvout_min_v = 1.2\n", ""])
-def test_bench_figures_refuse_garbled_or_missing(tmp_path, text):
-    path = tmp_path / "post.log"
-    path.write_text(text)
+def test_corner_table_refuses_garbled_or_missing(tmp_path, text):
+    write_inl(tmp_path, "tt", text + "follower_gain = 0.99\n" if text else text)
+    for corner in ("slow", "fast"):
+        write_inl(tmp_path, corner, "vout_reset_v = 2.283\nvout_min_v = 1.291\nfollower_gain = 0.99\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.bench_figures(path, ("vout_reset_v", "vout_min_v"))
+        datasheet.corner_table(tmp_path, datasheet.OUTPUT_RANGE)
