@@ -59,6 +59,14 @@ proof: all
 seq_flow: build/setup.done
 	python3 -m flow.seq_flow
 
+# the targets that write a page naming their run refuse to start without it
+LABELLED := $(filter crossings detector records,$(MAKECMDGOALS))
+ifneq ($(LABELLED),)
+ifeq ($(LABEL),)
+$(error $(LABELLED): LABEL must name the run)
+endif
+endif
+
 # one run outside CI, logged as build/KIND/BENCH.CORNER[.VIEW].log; $(1) configuration, $(2) more options
 # a missed row is a figure to record, so each log keeps the run's exit status and make goes on
 define record
@@ -75,7 +83,6 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: $(CROSSING_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
-	test -n "$(LABEL)" || { echo "crossings: LABEL must name the run"; exit 1; }
 	python3 crossings/table.py build/crossings doc/crossings.rst "$(LABEL)" $(CROSSING_BENCHES)
 
 build/crossings/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
@@ -105,7 +112,6 @@ build/compare/%.log: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 # make records RUN=../ci-clone/build/signoff/wolframcup LABEL="the CI run of 1a2b3c4"
 RUN ?= build/signoff/wolframcup
 records: build/setup.done
-	test -n "$(LABEL)" || { echo "records: LABEL must name the run"; exit 1; }
 	python3 -m doc.records $(RUN) "$(LABEL)"
 	python3 -m doc.plots $(RUN) "$(LABEL)"
 	python3 -m doc.datasheet $(RUN) "$(LABEL)"
@@ -122,12 +128,6 @@ clean:
 # make -j2 detector LABEL="the tree of 1a2b3c4"
 DETECTOR_PF := 1 2 5 10 20 50 100
 DETECTOR_LOGS := $(foreach bench,noise loop,$(foreach corner,tt slow fast,$(foreach pf,$(DETECTOR_PF),build/detector/$(bench).$(corner).$(pf)p.log)))
-
-ifneq ($(filter detector,$(MAKECMDGOALS)),)
-ifeq ($(LABEL),)
-$(error detector: LABEL must name the run)
-endif
-endif
 
 .PHONY: detector
 detector: $(DETECTOR_LOGS)

@@ -49,7 +49,7 @@ def main(logs, output, label, benches):
         "========================",
         "",
         "The shortest bench of each block was run once at the crossings of the specification's ranges, with nominal devices, by "
-        "``make -j2 crossings`` (configuration ``crossings/wolframcup.toml``, which adds these corners to ``signoff/wolframcup.toml``) "
+        "``make crossings`` (configuration ``crossings/wolframcup.toml``, which adds these corners to ``signoff/wolframcup.toml``) "
         f"on {label}. Every analog block is simulated from its extracted layout and the kit's 1.2 V cells from their schematics, "
         "which is why signoff labels the channel's rows as schematic. The leakage deck runs at 85 C at every corner, as its rows ask. "
         "The slow process at -40 C and 3.0 V is the slow corner of every CI run, so it is not repeated here. "
