@@ -218,7 +218,7 @@ The tests are the unit tests of the measurement code, the model, the finger merg
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of ede5695 (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1396 s of wall time and 92.9 CPU-minutes (91.2 user and 1.7 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The sign-off of the channel took 1110 s of it for its rows and 153 s for its planted faults. A second run on commit 3367895, after changes to the docs, the text that the generators write and the crossings recipe, gave the same figures in 1383 s and 94.6 CPU-minutes (92.9 user and 1.7 system). Release 0.4 summed 88.6 and 94.4 CPU-minutes in two runs on this machine, so what this release adds (the extracted bias and level shifters, their two configurations, the level-shifter and supply-step benches and the high-range noise) stays within the spread between runs. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts, Magic's netlists of the OTA and follower leaves (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of ede5695 (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1396 s of wall time and 92.9 CPU-minutes (91.2 user and 1.7 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The sign-off of the channel took 1110 s of it for its rows and 153 s for its planted faults. A second run on commit 3367895, after changes to the docs, the text that the generators write and the crossings recipe, gave the same figures in 1383 s and 94.6 CPU-minutes (92.9 user and 1.7 system). The last run, on commit 72936ac after a clean-up of the datasheet generator and of the make targets that name their run, gave the same figures again in 1352 s and 93.0 CPU-minutes (91.2 user and 1.8 system). Release 0.4 summed 88.6 and 94.4 CPU-minutes in two runs on this machine, so what this release adds (the extracted bias and level shifters, their two configurations, the level-shifter and supply-step benches and the high-range noise) stays within the spread between runs. In release 0.3 the sum was 126 CPU-minutes. The merged netlists ran the tt proof in 780 s of CPU where Magic's took 1104 s, and the pedestal deck's step limit of 50 ns, in place of ngspice's default of 2 ns for that deck, cut its 30 mismatch samples from about 36 CPU-minutes to about 5.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
