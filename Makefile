@@ -3,12 +3,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all layout test proof crossings mismatch compare records clean
 
 # drawn leaves, each with the configuration that judges it alone
-LAYOUT_CELLS := core ota_core gain_boost follower bias lshift
+LEAF_CELLS := core ota_core gain_boost follower bias lshift
+LAYOUT_CELLS := $(LEAF_CELLS) channel
 config_of = $(if $(filter ota_core gain_boost,$(1)),signoff/ota.toml,signoff/$(1).toml)
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LEAVES := $(LEAF_CELLS:%=build/layout/%.gds)
 
-# the leaves that the channel simulates with their fingers merged
-MERGED := $(patsubst %,build/merged/%.spice,ota_core gain_boost follower)
+# the macro and the leaves that the benches simulate with their fingers merged
+MERGED := $(patsubst %,build/merged/%.spice,ota_core gain_boost follower channel)
 
 all: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
 
@@ -33,6 +35,11 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/wolframcup-pcells.lock klayout -zz -t -rd output=$@.$$$$.gds -r $< && mv $@.$$$$.gds $@
+
+# the channel macro from the drawn leaves and the kit's cells, with its abstract
+build/layout/channel.gds: layout/channel.py layout/kit.py layout/lef.py $(LEAVES)
+	mkdir -p build/layout
+	klayout -zz -t -rd output=$@.$$$$.gds -rd lef=build/layout/channel.lef.$$$$ -r $< && mv build/layout/channel.lef.$$$$ build/layout/channel.lef && mv $@.$$$$.gds $@
 
 # Magic's netlist of a drawn leaf, and the same with each transistor's fingers merged into one device
 build/extracted/%.spice: build/layout/%.gds $(wildcard circuits/*.spice)
@@ -116,10 +123,14 @@ records: build/setup.done
 	python3 -m doc.plots $(RUN) "$(LABEL)"
 	python3 -m doc.datasheet $(RUN) "$(LABEL)"
 
+# the steps share one shell, so that each build/cpu/after_STEP.times holds the shell's cumulative times
+# after that step (doc/cputime.py)
 test: all
-	python3 -m pytest -q tests
-	for cell in $(LAYOUT_CELLS); do python3 -m layout.kit_rules build/layout/$$cell.gds $$cell --check || exit 1; done
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/cpu && rm -f build/cpu/after_*.times
+	python3 -m pytest -q tests && times > build/cpu/after_pytest.times && \
+	for cell in $(LAYOUT_CELLS); do python3 -m layout.kit_rules build/layout/$$cell.gds $$cell --check || exit 1; done && \
+	times > build/cpu/after_kit_rules.times && \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; times > build/cpu/after_$$(basename $$config .toml).times; done
 
 clean:
 	rm -rf build

@@ -113,5 +113,6 @@ wrdata follower_settle.txt v(cs)
 let out_hi = $out_hi
 let out_lo = $out_lo
 print out_hi out_lo t_first t_second t_strobe > follower_levels.txt
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -35,5 +35,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata inl.txt v(vout) v(xdut.out) v(xdut.xcore.p1) v(vref)
 print t_in t_in_end > inl_times.txt
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -184,5 +184,6 @@ let iy_re = real(i(vprobe_mirror))
 let iy_im = imag(i(vprobe_mirror))
 wrdata loop_current_boost_mirror iy_re iy_im
 alter vimirror ac=0
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

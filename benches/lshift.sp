@@ -37,5 +37,6 @@ set wr_vecnames
 let i_vdd = -i(vdd)
 wrdata lshift.txt v(in) v(y) v(yb) i_vdd
 print t_rise t_fall t_stop vdd_level vddl_level > lshift_times.txt
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

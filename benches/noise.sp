@@ -65,5 +65,6 @@ print onoise_total > noise_total_high.txt
 ac lin 1 10k 10k
 let charge_gain = mag(v(vout)) * 2 * pi * real(frequency)
 print charge_gain > noise_gain_high.txt
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -21,6 +22,12 @@ TIMEOUT = 600
 
 class SeqBenchError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def parse(bench, text):
@@ -98,6 +105,7 @@ def main(argv=None):
         return 1
 
     figure = FIGURE[args.bench]
+    print(f"cpu time of this run: {cpu_seconds():.2f} s")
     print(f"{figure} = {counts[figure]}")
     return 0
 

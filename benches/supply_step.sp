@@ -80,5 +80,6 @@ set wr_vecnames
 wrdata supply_step.txt v(vout) v(xdut.out) v(vdd)
 print t_first_flat t_last_flat t_first_up t_last_up t_first_down t_last_down > supply_step_times.txt
 print t_cal t_cal_end i_cal >> supply_step_times.txt
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rpartition(')'); parent = stat(os.getppid()); spice = parent if parent[0].endswith('(ngspice') else stat(int(parent[2].split()[1])); assert spice[0].endswith('(ngspice'), spice[0]; print('cpu time of this run: %.2f s' % (sum(map(int, spice[2].split()[11:15])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

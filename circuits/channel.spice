@@ -23,10 +23,4 @@ xota vref iin out ib_ota pd_h pd_hb vdd vss ota
 xbias ib_ota ib_fol pd_h pd_hb vdd vss bias
 xfol out vout ib_fol pd_h pd_hb vdd vss follower
 
-* estimated wire loads of the control and bias routes
-xw_ibota ib_ota vss cparasitic c=20f
-xw_ibfol ib_fol vss cparasitic c=20f
-xw_pd pd_h vss cparasitic c=30f
-xw_pdb pd_hb vss cparasitic c=30f
-xw_vout vout vss cparasitic c=20f
 .ends channel

@@ -221,9 +221,9 @@ def page(values, sets, label, run):
         f"Every figure comes from {label}, at the corners tt, slow and fast, and at 85 C where the quantity names it. "
         "Typ is the tt figure, and Min and Max are the least and greatest over the corners. Where the row has 30 "
         "mismatch samples at tt, Min and Max are the mean less and plus 3 sigma, and Typ is the mean. Channel means a "
-        "bench of the whole channel, with every analog block (the core, the OTA, the bias, the five level shifters and "
-        "the follower) as extracted from its layout and the kit's 1.2 V cells as their schematics. OTA, follower, bias "
-        "and level shifter mean a bench of that block extracted, the OTA and the follower on the extracted bias cell. "
+        "bench of the whole channel on the drawn macro, extracted flat with every leaf, the kit's 1.2 V cells and the "
+        "routes between them. OTA, follower, bias and level shifter mean a bench of that block extracted alone, the OTA "
+        "and the follower on the extracted bias cell and the level shifter behind the kit's cells as their schematics. "
         "A figure that was measured at tt only has no Min or Max.",
         "",
         table(row_lines),

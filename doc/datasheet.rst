@@ -236,7 +236,60 @@ with the leakage I_leak from the core's junctions less the OTA offset over the 1
 Layout
 ------
 
-Every analog block is drawn, each by a klayout.db script of its own with the kit's PCells, and each passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own. Every bench of the channel simulates every analog block extracted. Only the kit's 1.2 V buffer and inverter cells in front of the level shifters are simulated as their schematics. No layout of the whole channel exists yet. The plots below are drawn at one scale (4 pixels a micrometre) by ``make layout_plots``.
+The channel is one drawn macro, ``channel``, of 350 x 342 um, placed and routed by ``layout/channel.py`` from the drawn analog blocks and the kit's ``sg13g2_buf_1`` and ``sg13g2_inv_1`` cells, with a LEF abstract written by the same script. The sequencer is not part of it and is placed beside it by the chip's own flow. The macro passes the kit's DRC, Magic extraction, netgen LVS and signoff's abstract check in ``signoff/channel.toml``, and every bench of the channel simulates its flat extraction, with the fingers of each transistor merged into one device and every extracted capacitor kept.
+
+.. image:: channel_layout.png
+
+The core sits in the lower right with its switches to the left of the capacitor array. ``iin`` runs on TopMetal1 from its pin at the top edge straight down to the OTA's inverting input and on to the core's summing node, between ``vss`` shields on TopMetal1, over a ``vss`` Metal5 plate and under ``vss`` TopMetal2. The OTA sits above the core, its two boosters above the OTA and mirrored about the input pair's axis, on either side of ``iin``. The five level shifters stand in a column on the left with the kit's buffer and inverter at each input, fed from a ``vddl`` strap, and the bias and the follower are on the right. A ``vss`` ring outside a ``vdd`` ring runs round the edge, on Metal3 at the sides and Metal4 at the ends.
+
+No chip wire and no power stripe may cross the macro on any layer, and the abstract obstructs the whole outline on every layer from Metal1 to TopMetal2 except the pins and their spacing. A 100 um chip line across ``iin`` would add about 8 fF to the summing node, and a 1.2 V edge on it about 10 fC to a read. Supplies connect at the ``vdd`` and ``vss`` pins, and the sequencer's outputs at the control pins on the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 30 36
+
+   * - Pin
+     - Dir
+     - Layer
+     - Place (um, lower left of the macro at 0, 0)
+     - Connection
+   * - ``iin``
+     - in
+     - TopMetal1
+     - top edge, x 152.3 to 154.5
+     - detector, on TopMetal1 with nothing switching beside it
+   * - ``vout``
+     - out
+     - Metal4
+     - right edge, y 217.0
+     - ADC input
+   * - ``vref``
+     - in
+     - Metal2
+     - left edge, y 159.4
+     - 1.5 V reference
+   * - ``rst``, ``s3``, ``hi``, ``s2``, ``pd``
+     - in
+     - Metal2
+     - left edge, y 45.7, 69.7, 93.7, 117.7 and 141.7
+     - sequencer outputs of the same names, 1.2 V
+   * - ``vddl``
+     - supply
+     - Metal2
+     - left edge, y 154.9 to 155.9
+     - 1.2 V supply of the kit's cells
+   * - ``vdd``
+     - supply
+     - Metal2
+     - left edge, y 12 to 16, on the inner ring
+     - 3.3 V analog supply
+   * - ``vss``
+     - supply
+     - Metal3
+     - left edge, y 2 to 340, the outer ring's side
+     - ground
+
+The drawn blocks inside the macro are each signed off alone as well, in a configuration of their own. The plots below are drawn at one scale (4 pixels a micrometre) by ``make layout_plots``.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +329,7 @@ Every analog block is drawn, each by a klayout.db script of its own with the kit
 
 .. image:: lshift_layout.png
 
-The channel simulates the OTA and the follower with each transistor's fingers merged into one device, every extracted capacitor kept, and the core, the bias and the level shifter as Magic extracts them. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
+The benches that call a block alone simulate the OTA and the follower with each transistor's fingers merged into one device, and the core, the bias and the level shifter as Magic extracts them. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
 
 Open items
 ----------

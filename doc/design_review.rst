@@ -326,8 +326,8 @@ A clean clone's CI run of release 0.4 was read with the netlists of the new leav
    * - G3
      - The same commit summed 94.4 CPU-minutes in the project's run and 124.5 on a slower machine, so the 150 CPU-minute budget is nearer than one run suggests.
      - minor
-     - Release 0.6: the CPU time of each bench in the README, from one run. This release records the sum of its CI run (92.9 CPU-minutes).
-     - Release 0.6.
+     - Every deck prints the CPU time of its own ngspice process, the command benches that of their own process and its simulations, and the CI run records the shell's times after each step. ``doc/cputime.py`` writes the table of one run into the README.
+     - The README's table of CPU time by configuration, bench and corner, against the sum of the same run. ``tests/test_cputime.py``.
 
 Review of the plan for the macro
 --------------------------------
@@ -346,23 +346,23 @@ The plan for the channel macro was read with the earlier reviews, the tool notes
    * - H1
      - Magic's LEF writer wrote no pin and obstructed each layer only over its own shapes, which leaves chip wiring free to cross C0's ``sum`` plate, and signoff's lef check passed that abstract.
      - serious
-     - Release 0.6: the layout script writes the LEF from its own outline and pins, each layer's obstruction the outline less each pin grown by the layer's spacing.
-     - Release 0.6.
+     - ``layout/channel.py`` writes the LEF with ``layout/lef.py`` from its own outline and pins, each layer's obstruction from Metal1 to TopMetal2 the outline less each pin grown by the layer's spacing, and draws each pin on its pin purpose too.
+     - ``tests/test_lef.py`` on the written abstract and on cases with one layer's obstruction cut short or missing, and signoff's lef check in ``signoff/channel.toml``.
    * - H2
      - The loop deck's estimate of the five nets between the OTA's leaves would not bound their drawn routes in the macro.
      - serious
-     - Release 0.6: a row of the macro's configuration holds each net's extracted capacitance at or below the loop deck's estimate.
-     - Release 0.6.
+     - The rows ``fm_route`` to ``yn_route`` of ``signoff/channel.toml`` hold the capacitance that the macro adds to each net, against the leaves alone, at or below the loop deck's estimate. The drawn routes read 12 to 23 fF, so the estimate in ``ota_wires`` was raised from 10 to 25 fF.
+     - Those five rows on the extracted macro, and ``phase_margin`` and ``boost_phase_margin`` of ``signoff/wolframcup.toml`` on the 25 fF estimate.
    * - H3
      - The coupling measurement names its nets itself, which the macro's flat netlist names otherwise.
      - minor
-     - Release 0.6: net names as arguments.
-     - Release 0.6.
+     - ``wolframcup/coupling.py`` takes each figure as a name, a net and the nets it is measured against, or the leaf ports that it is measured less.
+     - ``tests/test_coupling.py`` on small flat netlists, a missing net failing.
    * - H4
      - The model bench's channel runs would join extracted leaves with ideal wires once the route loads go.
      - minor
-     - Release 0.6: the channel among the model bench's cells.
-     - Release 0.6.
+     - The channel is listed among the model bench's cells, and a leaf's planted fault rebuilds the channel's GDS and merged netlist.
+     - The model bench's records, which name the netlist of each run.
    * - H5
      - A testbench netlisted by xschem and run outside signoff simulates the schematic and passes with swapped pins.
      - minor
@@ -371,6 +371,6 @@ The plan for the channel macro was read with the earlier reviews, the tool notes
    * - H6
      - 0.1 fF from ``sum`` to each of ``rst_h``, ``rst_hb`` and ``s3_h`` allows 0.66 to 0.72 fC, against the budget's 0.5 fC.
      - minor
-     - Release 0.6: one row on the three together, at most 0.14 fF.
-     - Release 0.6.
+     - The row ``control_coupling`` of ``signoff/channel.toml`` on the three together, at most 0.14 fF. The planted fault ``s3_beside_sum`` carries ``s3_h`` one track above the summing node's and must fail it.
+     - That row on the extracted macro, and the fault.
 

@@ -164,3 +164,23 @@ Phase margin with a small detector
 ----------------------------------
 
 The detector sweep (``make detector``, doc/detector.rst) found the integrator's phase margin under 60 deg with a detector of 2 pF or less at tt and slow and 5 pF or less at fast, worst 23.6 deg with 1 pF at fast in the reset configuration. A smaller detector raises the loop's feedback factor, so its crossing moves from 8.8 MHz at 10 pF to 37.7 MHz at 1 pF in the low range, towards the OTA's higher poles. Every row of the specification is held with its 10 pF detector, so nothing was changed in this release. With 6 pF the worst margin is 63.9 deg, at fast in the reset configuration (``signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p`` on commit 5673128), so the datasheet gives 6 pF as the least detector capacitance, and a compensation for a bare detector is left to a later release.
+
+Macro's out joined to the OTA's inner node
+------------------------------------------
+
+The first drawing of the macro took ``out`` from the core's own track down to the OTA on Metal5 below the column at x = 47.68 um of ``ota_core``, which had looked free up to the height of the ``out`` track. That column belongs to ``xcasn1`` and rises to the track of ``a``, so LVS of ``signoff/channel.toml`` found the core's ``out`` and the follower's gate on ``a``, and the OTA's own ``out`` on its own. The route now meets the column of ``xcasn2`` at x = 53.44 um, which ends at the ``out`` track, and LVS matches.
+
+Macro grid and via spacing
+--------------------------
+
+The kit's cells put their pins off the 10 nm grid, and the first macro drew the vias on them at 2.5 nm, which the kit's DRC refuses (its 5 nm drawing grid). Every wire and via of the macro's own is snapped to 5 nm, and a line's centre is snapped before its edges, after separate rounding of the two edges left one Metal2 line 0.195 um wide (M2.a). A Via4 drawn where the bias already had one left two vias 0.2 um apart (V4.b), and the TopVia1 of the summing node's right shield fell beside the TopVia1 that ties the core's dummy capacitors (TV1.b). The first was removed, and the shield takes no TopVia1 over the core, where the dummies' ties join it to the plate.
+
+Routes between the OTA's leaves
+-------------------------------
+
+The drawn macro adds 12.1, 19.3, 23.2, 20.3 and 15.7 fF to ``fm``, ``fo``, ``vgm``, ``vgo`` and ``yn`` (``signoff run signoff/channel.toml``, rows ``fm_route`` to ``yn_route``), against the 10 fF a net that the loop deck had estimated. The boosters sit above the OTA, so each route climbs about 70 um on Metal5 from the OTA's tracks, and ``vgm`` and ``vgo`` run beside ``fm`` and ``fo`` for that height. The estimate in ``ota_wires`` is now 25 fF a net, the five rows hold each route at or below it, and both loops keep their margins on it (75.7 deg and 80.1 deg at tt, ``signoff sim signoff/wolframcup.toml loop --corner tt``). With the routes, ``fm`` and ``fo`` carry 99.2 and 100.3 fF in all, where the leaves alone differ by 6 fF.
+
+Model decks with two channels
+-----------------------------
+
+The model's channel decks included ``circuits/channel.spice`` by path after the netlist of the listed cells, so with the drawn macro listed they would have held the macro's extraction and the schematic channel under one name. The decks now take the channel from the listed cells alone and refuse a netlist that does not hold it.

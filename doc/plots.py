@@ -42,7 +42,7 @@ def proof(run, label, output):
     axes[0].set_ylabel("mV from the first sample")
     axes[0].legend(fontsize=7, loc="lower left")
     figure.suptitle("proof at tt, 10 pA for 1 ms in each range, sequencer in d_cosim", fontsize=9)
-    figure.text(0.01, 0.01, f"every analog block extracted, the kit's 1.2 V cells schematic, {label}", fontsize=6)
+    figure.text(0.01, 0.01, f"the extracted channel macro, {label}", fontsize=6)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)

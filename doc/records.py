@@ -91,8 +91,8 @@ def page(sets, label):
         "=" * len(title),
         "",
         f"Every figure on this page comes from the error model, with the parameters that the model bench "
-        f"measured in {label}. The bench takes them from block runs with every analog block "
-        "extracted and the kit's 1.2 V cells as their schematics, at each corner and again at 85 C. A read is double-sampled, so "
+        f"measured in {label}. The bench takes them from block runs of the extracted leaves and runs of "
+        "the extracted channel macro, at each corner and again at 85 C. A read is double-sampled, so "
         "the pedestal is not in it, and the error is the charge read back with the corner's own capacitance "
         "and follower gain, less the input charge. What remains is the leakage over the window and the "
         "finite gain.",

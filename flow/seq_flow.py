@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -22,6 +23,12 @@ CLOCK_GATE = re.compile(r"^\s*sg13g2_lgcp_1\s+(\S+)\s*\(", re.MULTILINE)
 
 class FlowError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def route_violations(report_text, metrics_text):
@@ -173,6 +180,7 @@ def main(argv=None):
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst_slacks['setup']:.4f}")
     print(f"hold_slack_ns = {worst_slacks['hold']:.4f}")
+    print(f"cpu time of this run: {cpu_seconds():.2f} s")
     return 0
 
 

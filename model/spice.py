@@ -7,9 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
-# levels above the listed leaf cells, and the channel with its bench fixture
+# levels above the listed leaf cells, and the bench fixture of the channel, which comes drawn in the netlist
 PARENT_LEVEL = ("circuits/ota.spice", "benches/adc.spice")
-CHANNEL_LEVEL = ("circuits/channel.spice", "benches/fixture.inc")
+CHANNEL_LEVEL = ("benches/fixture.inc",)
+CHANNEL = re.compile(r"^\s*\.subckt\s+channel\s", re.I | re.M)
 
 # ngspice prints these for a run that did not finish or whose results are void
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no such vector|doanalyses", re.I | re.M)
@@ -30,6 +31,8 @@ def deck(name, title, header, netlist, params=None, channel=False):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in PARENT_LEVEL]
     if channel:
+        if not CHANNEL.search(Path(netlist).read_text()):
+            raise SimulationError(f"{netlist} holds no channel; list the drawn channel among the model bench's cells")
         lines += [f".include {ROOT / path}" for path in CHANNEL_LEVEL]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     lines.append((DECKS / f"{name}.sp").read_text())

@@ -323,14 +323,24 @@ def test_garbled_block_table_fails(tmp_path):
 # simulation runs
 
 def test_deck_carries_the_netlist_under_test(tmp_path):
-    text = spice.deck("pedestal", "title", "/x/header.spice", "/x/cells.spice", {"high": 1}, channel=True)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt channel iin vout\n.ends channel\n")
+    text = spice.deck("pedestal", "title", "/x/header.spice", str(cells), {"high": 1}, channel=True)
     lines = text.splitlines()
     assert lines[0] == "title"
-    assert ".include /x/header.spice" in lines and ".include /x/cells.spice" in lines
-    assert f".include {ROOT / 'circuits/channel.spice'}" in lines
+    assert ".include /x/header.spice" in lines and f".include {cells}" in lines
+    assert f".include {ROOT / 'circuits/channel.spice'}" not in lines
+    assert f".include {ROOT / 'benches/fixture.inc'}" in lines
     assert f".include {ROOT / 'circuits/ota.spice'}" in lines
     assert ".param high=1" in lines
     assert lines[-1] == ".end"
+
+
+def test_channel_deck_refuses_a_netlist_without_the_macro(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core sum out\n.ends core\n")
+    with pytest.raises(spice.SimulationError, match="holds no channel"):
+        spice.deck("pedestal", "title", "/x/header.spice", str(cells), channel=True)
 
 
 @pytest.mark.parametrize("log", [

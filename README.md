@@ -222,6 +222,13 @@ Either command can run first on a fresh machine: both start with `build/setup.do
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
+### CPU time of each step
+
+The table below gives the CPU time of every bench at each corner, of each planted fault's runs and of every other step of one CI run, and `python3 -m doc.cputime CLONE LABEL` writes it from a clone after `.ci/run`.
+
+<!-- cpu table, written by doc/cputime.py -->
+<!-- end of cpu table -->
+
 ## Tools
 
 The project needs these tools on the machine:
