@@ -1,11 +1,12 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from wolframcup.cpu import cpu_line
 
 DESIGN = ("rtl/sequencer.sv", "rtl/clock_gate.sv")
 
@@ -22,12 +23,6 @@ TIMEOUT = 600
 
 class SeqBenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def parse(bench, text):
@@ -105,7 +100,7 @@ def main(argv=None):
         return 1
 
     figure = FIGURE[args.bench]
-    print(f"cpu time of this run: {cpu_seconds():.2f} s")
+    print(cpu_line())
     print(f"{figure} = {counts[figure]}")
     return 0
 

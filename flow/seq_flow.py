@@ -3,11 +3,12 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from wolframcup.cpu import cpu_line
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "flow"
@@ -23,12 +24,6 @@ CLOCK_GATE = re.compile(r"^\s*sg13g2_lgcp_1\s+(\S+)\s*\(", re.MULTILINE)
 
 class FlowError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def route_violations(report_text, metrics_text):
@@ -180,7 +175,7 @@ def main(argv=None):
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst_slacks['setup']:.4f}")
     print(f"hold_slack_ns = {worst_slacks['hold']:.4f}")
-    print(f"cpu time of this run: {cpu_seconds():.2f} s")
+    print(cpu_line())
     return 0
 
 

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METALS, VIAS, Drawing, LayoutError  # noqa: E402
+from kit import LABEL_DATATYPE, METALS, VIAS, Drawing, LayoutError  # noqa: E402
 from kit import METAL1 as M1, METAL2 as M2, METAL3 as M3, METAL4 as M4, METAL5 as M5, TOPMETAL1 as TM1  # noqa: E402
 from lef import Pin, draw_pin, write_lef  # noqa: E402
 
@@ -102,17 +102,37 @@ IIN_X = -6.6
 OTA_X, OTA_Y = IIN_X - 81.26, 170.82 + 37.85
 PAIR_AXIS = OTA_X + 92.99
 BOOST_GAP = 18.5
-BOOST_Y = 268.92 + 4.0 + 12.6
 SHIFTER_X = -128.0
 SHIFTER_Y0, SHIFTER_PITCH = 30.0, 24.0
 FOLLOWER_X, FOLLOWER_Y = 62.0, 195.0
 BIAS_X, BIAS_Y = 62.0, 240.0
 
+
+
+def port_tracks(cell, metal):
+    """each port's label positions on the metal in a leaf's own top cell, by net"""
+    tracks = {}
+    for shape in cell.shapes(layout.layer(metal[0], LABEL_DATATYPE)).each():
+        if shape.is_text():
+            text = shape.dtext
+            tracks.setdefault(text.string, []).append((text.x, text.y))
+    return tracks
+
+
+# the booster's ports run its whole width, labelled 0.3 um in from each end
+boost_ports = port_tracks(boost, M4)
+boost_box = boost.dbbox()
+TRACK_LEFT = min(x for x, _ in boost_ports["in"]) - 0.3
+TRACK_RIGHT = max(x for x, _ in boost_ports["in"]) + 0.3
+BOOST_Y = 268.92 + 4.0 - boost_box.bottom
+MIRROR_X = PAIR_AXIS + BOOST_GAP - boost_box.left
+OUTPUT_X = PAIR_AXIS - BOOST_GAP + boost_box.left
+
 place(core, 0.0, 0.0)
 place(ota, OTA_X, OTA_Y)
 # the two boosters mirrored about the input pair's axis, so that fm and fo see the same wiring
-mirror_boost = place(boost, PAIR_AXIS + BOOST_GAP + 2.8, BOOST_Y)
-output_boost = place(boost, PAIR_AXIS - BOOST_GAP - 2.8, BOOST_Y, mirror=True)
+place(boost, MIRROR_X, BOOST_Y)
+place(boost, OUTPUT_X, BOOST_Y, mirror=True)
 place(follower, FOLLOWER_X, FOLLOWER_Y)
 place(bias, BIAS_X, BIAS_Y)
 
@@ -131,13 +151,13 @@ def ota_point(x, y):
 
 
 def boost_track(name):
-    return BOOST_Y + {"in": 1.5, "ref": 2.3, "out": 3.1, "ib": 3.9, "pd": 4.7, "vdd": 5.5, "vss": 6.3}[name]
+    return BOOST_Y + boost_ports[name][0][1]
 
 
-MIRROR_INNER = PAIR_AXIS + BOOST_GAP + 2.8 - 1.8
-OUTPUT_INNER = PAIR_AXIS - BOOST_GAP - 2.8 + 1.8
-OUTPUT_OUTER = PAIR_AXIS - BOOST_GAP - 2.8 - 23.62
-MIRROR_OUTER = PAIR_AXIS + BOOST_GAP + 2.8 + 23.62
+MIRROR_INNER = MIRROR_X + TRACK_LEFT
+OUTPUT_INNER = OUTPUT_X - TRACK_LEFT
+OUTPUT_OUTER = OUTPUT_X - TRACK_RIGHT
+MIRROR_OUTER = MIRROR_X + TRACK_RIGHT
 
 # outline and the two supply rings just inside it
 LEFT, BOTTOM, RIGHT, TOP = -160.0, -12.0, 190.0, 330.0

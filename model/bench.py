@@ -2,18 +2,12 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 from model import blocks, params, read, spice
+from wolframcup.cpu import cpu_line
 from wolframcup.measure import MeasureError
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def environment(name):
@@ -79,7 +73,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu time of this run: {cpu_seconds():.2f} s")
+    print(cpu_line())
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from benches import seq_bench
 from doc import cputime
 from flow import seq_flow
 from model import bench as model_bench
+from wolframcup import coupling, cpu
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -208,11 +209,16 @@ def test_deck_probe_reads_its_ngspice(tmp_path):
     assert 1.0 <= seconds < 1.5
 
 
-@pytest.mark.parametrize("module", [model_bench, seq_bench, seq_flow])
-def test_command_bench_counts_its_children(module):
-    before = module.cpu_seconds()
+def test_command_bench_counts_its_children():
+    before = cpu.cpu_seconds()
     subprocess.run([sys.executable, "-c", BURN % 0.5], check=True, timeout=60)
-    assert 0.5 <= module.cpu_seconds() - before < 0.9
+    assert 0.5 <= cpu.cpu_seconds() - before < 0.9
+    assert re.fullmatch(r"cpu time of this run: \d+\.\d\d s", cpu.cpu_line())
+
+
+@pytest.mark.parametrize("module", [model_bench, seq_bench, seq_flow, coupling])
+def test_command_benches_print_the_shared_line(module):
+    assert module.cpu_line is cpu.cpu_line
 
 
 def test_sequencer_bench_prints_its_time():

@@ -125,6 +125,27 @@ def test_inl_and_lowest_output(tmp_path):
     assert figures["vout_min_v"] == pytest.approx(1.3, abs=1e-4)
 
 
+@pytest.mark.parametrize("p1_name", ["v(xdut.xcore_p1)", "v(xdut.xcore.p1)"])
+def test_inl_reads_p1_flat_or_in_the_core(tmp_path, p1_name):
+    t = np.linspace(0, 115e-6, 11501)
+    out = 1.5 - np.clip((t - 10e-6) / 100e-6, 0, 1)
+    p1 = 1.5 + 0.002 - 0.9 * (1.5 - out)
+    write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out, p1_name: p1, "v(vref)": np.full_like(t, 1.5)})
+    times(tmp_path / "inl_times.txt", t_in=10e-6, t_in_end=110e-6)
+    assert post.inl(tmp_path)["p1_rise_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_inl_refuses_p1_under_both_names(tmp_path):
+    t = np.linspace(0, 115e-6, 1151)
+    out = 1.5 - np.clip((t - 10e-6) / 100e-6, 0, 1)
+    p1 = 1.5 - 0.9 * (1.5 - out)
+    write(tmp_path / "inl.txt", {"time": t, "v(vout)": out + 0.8, "v(xdut.out)": out, "v(xdut.xcore_p1)": p1,
+                                 "v(xdut.xcore.p1)": p1 + 0.004, "v(vref)": np.full_like(t, 1.5)})
+    times(tmp_path / "inl_times.txt", t_in=10e-6, t_in_end=110e-6)
+    with pytest.raises(MeasureError, match="more than one"):
+        post.inl(tmp_path)
+
+
 def test_inl_refuses_missing_p1(tmp_path):
     t = np.linspace(0, 115e-6, 1151)
     out = 1.5 - np.clip((t - 10e-6) / 100e-6, 0, 1)

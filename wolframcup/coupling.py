@@ -1,10 +1,11 @@
 import argparse
-import resource
 import math
 import re
 import sys
 from collections import namedtuple
 from pathlib import Path
+
+from wolframcup.cpu import cpu_line
 
 # capacitor models of the kit that are drawn on purpose, never parasitic
 DEVICE_MODELS = ("cap_cmim", "cap_rfcmim")
@@ -19,15 +20,6 @@ Figure = namedtuple("Figure", "name net others leaves")
 Leaf = namedtuple("Leaf", "path cell port")
 Extraction = namedtuple("Extraction", "where ports nets capacitors devices")
 
-
-
-def cpu_seconds():
-    """user and system time of this process and its finished children"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 class CouplingError(ValueError):
     pass
@@ -321,7 +313,7 @@ def main(argv=None):
         print(f"note: left out the device {device}", file=sys.stderr)
     for name, value in results:
         print(f"{name} = {value * 1e15:.4f}")
-    print(f"cpu time of this run: {cpu_seconds():.2f} s")
+    print(cpu_line())
     return 0
 
 

@@ -42,6 +42,14 @@ def column(table, name):
     return table[name]
 
 
+def column_of(table, *names):
+    """the one column among names, for a net that is named by its path in a hierarchy and flat in a macro"""
+    found = [name for name in names if name in table]
+    if len(found) != 1:
+        raise MeasureError(f"{'no' if not found else 'more than one'} column of {', '.join(names)}; have {', '.join(table)}")
+    return table[found[0]]
+
+
 def window(t, y, t0, t1):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
