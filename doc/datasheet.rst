@@ -202,14 +202,14 @@ The range is taken only while the reset is closed, with s2 and the high-range sw
 ADC load
 --------
 
-``vout`` is the source of a PMOS follower, 0.78 V above ``out`` at tt. Its reset level is 2.21 to 2.37 V over the corners, and 1 pC in the low range takes it 0.90 to 1.10 V lower, down to 1.11 V at fast (output range in the characteristics, CI run of ede5695). An ADC on ``vout`` must take 1.10 to 2.37 V, with mismatch and the pedestal on top. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair, ``benches/adc.spice``) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in 35 to 64 ns over the corners (row ``adc_settling``, drawn follower and bias), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator took 200 ns at tt and 300 ns at slow to come back within 20 uV in a scratch bench (design failures, first read of a window). That is why ``sample`` lasts 3 clocks and the beam must start after it.
+``vout`` is the source of a PMOS follower, 0.78 V above ``out`` at tt. Its reset level is 2.21 to 2.37 V over the corners, and 1 pC in the low range takes it 0.90 to 1.10 V lower, down to 1.11 V at fast (output range in the characteristics, CI run of 2c8727f). An ADC on ``vout`` must take 1.10 to 2.37 V, with mismatch and the pedestal on top. Every bench loads it with a sampling switch of about 1 kOhm (an HV NMOS and PMOS pair, ``benches/adc.spice``) and 2 pF. The follower settles that load from 1 V away to within 0.1 mV in 35 to 64 ns over the corners (row ``adc_settling``, drawn follower and bias), well inside the 3 clocks of ``sample``. Closing the sampling switch kicks ``vout`` and, through the follower's gate capacitance, ``out`` and the summing node, and the integrator took 200 ns at tt and 300 ns at slow to come back within 20 uV in a scratch bench (design failures, first read of a window). That is why ``sample`` lasts 3 clocks and the beam must start after it.
 
 A testbench that co-simulates the sequencer with ngspice's d_cosim should give the XSPICE bridges into the channel's control pins edges of 1 ns or longer. With 100 ps edges the solver stopped at reltol 1e-5 in 4 of 24 seeded window trains, each time where a sequencer output began its edge, while the same edge from a voltage source ran through (design failures, window train stopped by the sequencer's output edges). The channel's kit buffers regenerate every control edge, so the input edge only shifts the switches by about half a nanosecond.
 
 Power-down and wake
 -------------------
 
-With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.85 to 1.16 us after ``en`` (rows ``wake_open`` and ``wake``, CI run of ede5695). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
+With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and follower are powered down, the reset T cell is closed, and a small NMOS in the OTA clamps ``out`` to ``vref``. The feedback capacitors therefore stay cleared however long the channel sleeps. When ``en`` rises, ``pd`` falls 2 to 3 clocks later and the reset stays closed for 12 more clocks (WAKE), while the bias starts and the OTA and the follower settle. ``range_hi`` is taken two clocks into WAKE, so a high-range wake settles inside WAKE too. With ``gate`` raised together with ``en`` the reset opens 1.50 us after ``en``, and ``vout`` is within 1 mV of its reset level 0.86 to 1.17 us after ``en`` (rows ``wake_open`` and ``wake``, CI run of 2c8727f). When ``en`` falls during a window, the window ends as if ``gate`` had fallen, ``hold`` gives the last read, the range returns to low with the reset closed, and only then does ``pd`` rise.
 
 Detector capacitance
 --------------------
@@ -225,7 +225,7 @@ The Python package ``model`` gives a read from parameters that its bench (``mode
 
    V_{read} = G_{fol} \, \frac{Q + I_{leak} T}{C_f} \Big/ \left(1 + \frac{C_{in} + C_f}{A \, C_f}\right)
 
-with the leakage I_leak from the core's junctions less the OTA offset over the 100 GOhm of the detector, and C_in the detector's 10 pF with the core's capacitance at ``sum``. The pedestal is the step of a single-ended output and is never part of a read. The same bench runs one low-range window of 10 pA for 1 ms on the transistors, with bench-driven controls, reads it through the ADC load, and prints the model's read times the ADC's gain less the transistors' read as ``err_mv`` (row ``model_agreement``, 0.006 to 0.007 mV in the CI run of ede5695). The records too long for CI, such as the read error from 1 pA to 10 nA in both ranges and against the window length from 10 us to 10 ms, are in ``doc/model_records.rst``.
+with the leakage I_leak from the core's junctions less the OTA offset over the 100 GOhm of the detector, and C_in the detector's 10 pF with the core's capacitance at ``sum``. The pedestal is the step of a single-ended output and is never part of a read. The same bench runs one low-range window of 10 pA for 1 ms on the transistors, with bench-driven controls, reads it through the ADC load, and prints the model's read times the ADC's gain less the transistors' read as ``err_mv`` (row ``model_agreement``, 0.005 to 0.006 mV in the CI run of 2c8727f). The records too long for CI, such as the read error from 1 pA to 10 nA in both ranges and against the window length from 10 us to 10 ms, are in ``doc/model_records.rst``.
 
 .. image:: read_error.png
 
@@ -334,6 +334,6 @@ The benches that call a block alone simulate the OTA and the follower with each 
 Open items
 ----------
 
-Every row of the specification is met at every corner in the CI run of ede5695, and ``signoff/bias.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
+Every row of the specification is met at every corner in the CI run of 2c8727f, and ``signoff/bias.toml``, ``signoff/channel.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
 
-Every analog block is extracted in every figure of the channel, and only the kit's 1.2 V buffer and inverter in front of each level shifter are simulated as their schematics. The channel has no drawn macro or abstract yet, so its blocks are joined by ideal wires with estimated loads on the bias and control routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and the reset's settling with a large detector on a cable is not yet characterised. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.
+Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and the reset's settling with a large detector on a cable is not yet characterised. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

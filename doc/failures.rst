@@ -184,3 +184,8 @@ Model decks with two channels
 -----------------------------
 
 The model's channel decks included ``circuits/channel.spice`` by path after the netlist of the listed cells, so with the drawn macro listed they would have held the macro's extraction and the schematic channel under one name. The decks now take the channel from the listed cells alone and refuse a netlist that does not hold it.
+
+First sign-off run of the macro
+-------------------------------
+
+The first CI run with the macro (commit ffa2680) failed twice. The ``inl`` bench's post step asked for ``v(xdut.xcore.p1)``, which names p1 inside a core subcircuit, while the macro's flat netlist has it as ``xdut.xcore_p1``, so no INL figure came at any corner. The post step now takes whichever of the two names the run wrote, and refuses a run that wrote both or neither. The planted fault ``boost_uncompensated`` drops the boosters' compensation device, which makes the booster cell narrower, and the macro's script had the booster's extent and track ends as numbers, so its routes missed the narrower cell's tracks and the macro failed LVS in the fault's build, which is no catch. The script now reads the booster's outline and port tracks from the drawn cell, and rebuilds the same macro shape for shape.

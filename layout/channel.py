@@ -108,7 +108,6 @@ FOLLOWER_X, FOLLOWER_Y = 62.0, 195.0
 BIAS_X, BIAS_Y = 62.0, 240.0
 
 
-
 def port_tracks(cell, metal):
     """each port's label positions on the metal in a leaf's own top cell, by net"""
     tracks = {}
