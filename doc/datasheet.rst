@@ -257,7 +257,7 @@ No chip wire and no power stripe may cross the macro on any layer, and the abstr
      - in
      - TopMetal1
      - top edge, x 152.3 to 154.5
-     - detector, on TopMetal1 with nothing switching beside it
+     - detector, brought to the pin on TopMetal1 away from switching lines
    * - ``vout``
      - out
      - Metal4

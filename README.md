@@ -145,7 +145,7 @@ The pedestal and the capacitance agree, and the proof runs 30% faster on the mer
 
 ![drawn layout of the channel macro](doc/channel_layout.png)
 
-`layout/channel.py` reads the drawn leaves from `build/layout/` and the kit's `sg13g2_buf_1` and `sg13g2_inv_1` from the kit's GDS, places them and draws every route between them on a track named by its net, then writes `build/layout/channel.gds` and its abstract `build/layout/channel.lef`. The macro measures 350 by 342 um. The OTA stands above the core with the column of its inverting input on the line where `sum` leaves the core, so `iin` runs straight on TopMetal1 from its pin at the top edge to the OTA's input and the core's summing node, 235 um in all, between `vss` shields on TopMetal1, over a `vss` plate on Metal5 and under `vss` TopMetal2, and no switching line runs beside it. The two boosters sit above the OTA, mirrored about the input pair's axis on either side of `iin`, and `fm` and `fo` climb to them on Metal5 at the same distance from that axis. The level shifters stand in a column on the left with the kit's cells and the `vddl` strap, a street beside them carries the control lines to the core's switch tracks and the bias-off lines up to the OTA and along the top to the bias and the follower on the right. A `vss` ring outside a `vdd` ring runs round the edge. The script refuses two nets of its own that come within the kit's spacing of each other, before the kit's DRC sees them.
+`layout/channel.py` reads the drawn leaves from `build/layout/` and the kit's `sg13g2_buf_1` and `sg13g2_inv_1` from the kit's GDS, places them and draws every route between them on a track named by its net, then writes `build/layout/channel.gds` and its abstract `build/layout/channel.lef`. The macro measures 350 by 342 um. The OTA stands above the core with the column of its inverting input on the line where `sum` leaves the core, so `iin` runs straight on TopMetal1 from its pin at the top edge to the OTA's input and the core's summing node, 235 um in all, between `vss` shields on TopMetal1, over a `vss` plate on Metal5 and under `vss` TopMetal2. No line of the reset or the range runs beside it or under it. Below the plate it crosses the OTA's own tracks, the routes to the boosters, `ib_ota`, `out` and the two bias-off lines, which switch only at a wake or a power-down. The two boosters sit above the OTA, mirrored about the input pair's axis on either side of `iin`, and `fm` and `fo` climb to them on Metal5 at the same distance from that axis. The level shifters stand in a column on the left with the kit's cells and the `vddl` strap, a street beside them carries the control lines to the core's switch tracks and the bias-off lines up to the OTA and along the top to the bias and the follower on the right. A `vss` ring outside a `vdd` ring runs round the edge. The script refuses two nets of its own that come within the kit's spacing of each other, before the kit's DRC sees them.
 
 The abstract is written by `layout/lef.py` from the outline and the pins: each pin on its own metal at the edge, drawn on the pin purpose as well, and on every layer from Metal1 to TopMetal2 an obstruction of the whole outline less each pin grown by the layer's spacing, taken from the kit's technology LEF. `tests/test_lef.py` checks that obstruction, pins and halo cover the outline on every layer of the written abstract, and that an abstract with one layer's obstruction cut short or left out fails. signoff's lef check reads the same abstract. The datasheet has the pin table.
 
@@ -163,7 +163,7 @@ The abstract is written by `layout/lef.py` from the outline and the pins: each p
 
 The core alone reads 2.48 fF from `sum` to `out` and p1, so the macro's routes add 0.14 fF to the ratio's budget, and 0.055 fF from the control lines is 0.2 fC at 3.6 V against the pedestal budget's 0.5 fC. The route rows hold the capacitance that the macro adds to the five nets between the OTA's leaves (the macro's capacitance on the net less that of the ports in Magic's netlists of the leaves alone) against the loop deck's `ota_wires`, which stands for those routes where the loop deck breaks the booster loops between the leaves. The drawn routes need up to 23.2 fF, so the estimate was raised from 10 to 25 fF ([doc/failures.rst](doc/failures.rst), routes between the OTA's leaves). The planted fault `s3_beside_sum` carries `s3_h` on Metal3 one track above the core's `sum` track and reads 1.89 fF on the control row. On the macro the mean pedestal of the 30 samples at tt is -0.70 fC, against -0.99 fC in release 0.5 with ideal wires between the blocks, and the read at tt moved by less than 0.01 fC.
 
-Every bench that runs the channel simulates the macro's flat extraction, finger-merged by `layout/fingers.py` into `build/merged/channel.spice` (296 devices and capacitors from Magic become 210), through the `extracted` key of its entry in `signoff/wolframcup.toml`. A bench that calls a block directly gets that block's own netlist. `signoff sim` names no cell as schematic for any bench but `lshift`, which drives one shifter from the kit's buffer and inverter.
+Every bench that runs the channel simulates the macro's flat extraction, finger-merged by `layout/fingers.py` into `build/merged/channel.spice` (Magic's 296 devices, 263 MOS, 26 cmim and 7 rppd, become 210), through the `extracted` key of its entry in `signoff/wolframcup.toml`. A bench that calls a block directly gets that block's own netlist. `signoff sim` names no cell as schematic for any bench but `lshift`, which drives one shifter from the kit's buffer and inverter.
 
 | Bench | Netlist simulated |
 |---|---|
@@ -261,7 +261,7 @@ The tests are the unit tests of the measurement code, the coupling figures, the 
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
