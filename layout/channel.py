@@ -4,18 +4,16 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LABEL_DATATYPE, METALS, VIAS, Drawing, LayoutError  # noqa: E402
+from kit import LABEL_DATATYPE, METALS, PAD, TOPMETAL2, TOPVIA2, VIA_SIZE, VIAS, Drawing, LayoutError  # noqa: E402
 from kit import METAL1 as M1, METAL2 as M2, METAL3 as M3, METAL4 as M4, METAL5 as M5, TOPMETAL1 as TM1  # noqa: E402
-from lef import Pin, draw_pin, write_lef  # noqa: E402
+from lef import LAYERS, Pin, draw_pin, spacings, write_lef  # noqa: E402
 
 output = globals().get("output", "build/layout/channel.gds")
 lef_output = globals().get("lef", "build/layout/channel.lef")
 leaves = globals().get("leaves", "build/layout")
 
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-LEVEL = {M1: 0, M2: 1, M3: 2, M4: 3, M5: 4, TM1: 5}
-SPACE = {M1: 0.18, M2: 0.21, M3: 0.21, M4: 0.21, M5: 0.21, TM1: 1.64}
+LEVEL = {metal: level for level, metal in enumerate(METALS)}
+SPACE = {metal: space for name, space in spacings().items() for metal in METALS if LAYERS[name] == metal[0]}
 
 drawing = Drawing("channel")
 layout, top = drawing.layout, drawing.top
@@ -33,7 +31,6 @@ def place(cell, x, y, mirror=False):
     # mirror about the cell's own y axis, then move
     trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return trans
 
 
 # wires of the top level, kept by net so that two nets that come too close are refused
@@ -61,17 +58,14 @@ def vline(net, layer, x, y1, y2, width=0.4):
 
 
 def stack(net, x, y, lower, upper):
-    """pads from lower to upper with the vias between them, 0.4 um up to Metal4"""
-    pads = [0.4, 0.4, 0.4, 0.4, 1.0, 1.7]
+    """the kit's pads from lower to upper with the vias between them, Metal5 narrow where no TopVia1 sits on it"""
     x, y = snap(x), snap(y)
     low, high = LEVEL[lower], LEVEL[upper]
     for level in range(low, high + 1):
-        size = pads[level]
-        if level == 4 and high < 5:
-            size = 0.4
+        size = PAD[level] if level < 4 or high == 5 else PAD[0]
         wire(net, METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     for level in range(low, high):
-        drawing.square(VIAS[level], x, y, 0.42 if level == 4 else 0.19)
+        drawing.square(VIAS[level], x, y, VIA_SIZE[level])
 
 
 def check_wires():

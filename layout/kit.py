@@ -17,6 +17,8 @@ METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 LABEL_DATATYPE = 25
 
 # via stacks, Metal1 to TopMetal1

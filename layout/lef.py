@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 if __package__:
-    from .kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1
+    from .kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2
 else:
-    from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1
+    from kit import LABEL_DATATYPE, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2
 
 # routing layers of the kit, by LEF name, with their GDS layer numbers
 LAYERS = {
@@ -19,7 +19,7 @@ LAYERS = {
     "Metal4": METAL4[0],
     "Metal5": METAL5[0],
     "TopMetal1": TOPMETAL1[0],
-    "TopMetal2": 134,
+    "TopMetal2": TOPMETAL2[0],
 }
 PIN_DATATYPE = 2
 

@@ -36,17 +36,12 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def column(table, name):
-    if name not in table:
-        raise MeasureError(f"no column {name}; have {', '.join(table)}")
-    return table[name]
-
-
-def column_of(table, *names):
+def column(table, *names):
     """the one column among names, for a net that is named by its path in a hierarchy and flat in a macro"""
     found = [name for name in names if name in table]
     if len(found) != 1:
-        raise MeasureError(f"{'no' if not found else 'more than one'} column of {', '.join(names)}; have {', '.join(table)}")
+        wanted = " or ".join(names)
+        raise MeasureError(f"{'no column' if not found else 'more than one column of'} {wanted}; have {', '.join(table)}")
     return table[found[0]]
 
 

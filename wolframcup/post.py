@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from wolframcup import measure
-from wolframcup.measure import MeasureError, column, column_of, read_table
+from wolframcup.measure import MeasureError, column, read_table
 
 TRAIN_WINDOWS = 6
 LOW_RANGE_NOMINAL = 1e-12
@@ -92,7 +92,7 @@ def inl(folder):
 
     # p1 floats on the seven high-range units, and above vref it would forward-bias the TGb pmos drain
     # in the drawn macro's flat netlist p1 is xcore_p1
-    _, p1_rise = measure.window(t, column_of(table, "v(xdut.xcore_p1)", "v(xdut.xcore.p1)") - column(table, "v(vref)"), times["t_in"], t[-1])
+    _, p1_rise = measure.window(t, column(table, "v(xdut.xcore_p1)", "v(xdut.xcore.p1)") - column(table, "v(vref)"), times["t_in"], t[-1])
 
     # the output range that an adc must take
     _, vout_ramp = measure.window(t, vout, times["t_in"], t[-1])
