@@ -12,7 +12,7 @@ LEAVES := $(LEAF_CELLS:%=build/layout/%.gds)
 # the macro and the leaves that the benches simulate with their fingers merged
 MERGED := $(patsubst %,build/merged/%.spice,ota_core gain_boost follower channel)
 
-all: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED)
+all: build/setup.done build/sequencer.vvp $(LAYOUTS) $(MERGED) build/xschem/channel_tb.spice
 
 # the python packages of the post steps, the model and the tests, and the patch tool of the planted
 # faults, so that either of the README's commands can run first on a fresh machine
@@ -48,6 +48,16 @@ build/extracted/%.spice: build/layout/%.gds $(wildcard circuits/*.spice)
 build/merged/%.spice: build/extracted/%.spice layout/fingers.py
 	mkdir -p build/merged
 	python3 -m layout.fingers $< $@.$$$$ && mv $@.$$$$ $@
+
+# the testbench deck, netlisted by xschem from its schematic and the channel's symbol
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so it runs with a home of its own
+XSCHEM_SOURCES := xschem/xschemrc xschem/channel_tb.sch xschem/channel.sym xschem/adc_load.sym
+build/xschem/channel_tb.spice: $(XSCHEM_SOURCES)
+	mkdir -p build/xschem/home/.xschem
+	HOME=$(abspath build/xschem/home) xschem -r -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+		-o build/xschem -N $(@F).part xschem/channel_tb.sch > $@.log 2>&1 || { cat $@.log; exit 1; }
+	if grep -E "Symbol not found|Error:" $@.log || grep "IS MISSING" $@.part; then exit 1; fi
+	mv $@.part $@
 
 # committed plots of the drawn leaves, every one at the same scale; make layout_plots
 LAYOUT_PLOTS := $(LAYOUT_CELLS:%=doc/%_layout.png)
@@ -135,15 +145,36 @@ test: all
 clean:
 	rm -rf build
 
-# output noise and phase margin for a detector of 1 to 100 pF, run once outside CI
-# make -j2 detector LABEL="the tree of 1a2b3c4"
-DETECTOR_PF := 1 2 5 10 20 50 100
-DETECTOR_LOGS := $(foreach bench,noise loop,$(foreach corner,tt slow fast,$(foreach pf,$(DETECTOR_PF),build/detector/$(bench).$(corner).$(pf)p.log)))
+# output noise, phase margins and reset residue for a detector of 1 to 1000 pF, run once outside CI
+# make -j3 detector LABEL="the tree of 1a2b3c4"
+# the points from 400 to 500 pF resolve where the 16-clock reset first leaves more than 1 mV
+DETECTOR_PF := 1 2 5 10 20 50 100 200 300 400 420 440 450 460 470 480 500 700 1000
+DETECTOR_LOGS := $(foreach bench,regate noise loop,$(foreach corner,tt slow fast,$(foreach pf,$(DETECTOR_PF),build/detector/$(bench).$(corner).$(pf)p.log)))
 
 .PHONY: detector
 detector: $(DETECTOR_LOGS)
 	tail -q -n +1 $^ | grep -v '^Not a sign-off'
 	python3 detector/table.py doc/detector.rst "$(LABEL)" $^
+	python3 -m detector.plot doc/detector.png "$(LABEL)" $^
 
 build/detector/%.log: build/sequencer.vvp $(LAYOUTS) $(MERGED)
 	$(call record,signoff/wolframcup.toml,--at cdet=$(word 3,$(subst ., ,$*)))
+
+# the low-range leakage window on the finger-merged netlists and on Magic's own, each with C0's series
+# resistor as the kit has it and raised to 55 Ohm, nominal devices at tt, run once outside CI; make -j2 netlists
+# signoff names the run folder after the corner and any --at value, such as tt_c0_series_55.0
+NETLIST_RUNS := merged extracted merged.c0_55 extracted.c0_55
+NETLIST_FOLDER = $$(echo build/netlists/$(1)/spec/leakage_nodes/tt*)
+
+.PHONY: netlists
+netlists: $(NETLIST_RUNS:%=build/netlists/%.log)
+	python3 -m netlists.slopes --netlist build/merged/channel.spice --netlist build/extracted/channel.spice \
+		$(foreach run,$(NETLIST_RUNS),$(run)=$(call NETLIST_FOLDER,$(run)))
+	grep -H "cpu time of this run" $(foreach run,$(NETLIST_RUNS),$(call NETLIST_FOLDER,$(run))/run.log)
+
+build/netlists/%.log: build/setup.done $(MERGED) netlists/wolframcup.toml netlists/leakage_nodes.sp netlists/slopes.py
+	mkdir -p $(@D)
+	signoff sim netlists/wolframcup.toml leakage_nodes --corner tt -j 1 -D form=$(word 1,$(subst ., ,$*)) \
+		$(if $(word 2,$(subst ., ,$*)),--at c0_series=$(patsubst c0_%,%,$(word 2,$(subst ., ,$*)))) \
+		--out build/netlists/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@

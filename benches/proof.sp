@@ -11,6 +11,7 @@ wolframcup proof, 10 pA for 1 ms read in both ranges
 .include benches/fixture.inc
 
 .include benches/sequencer.inc
+.include benches/clock.inc
 
 * low-range window from gate at 5 us, beam 5.8 us to 1005.8 us, gate falls at 1006 us
 * range_hi at 1007 us, high-range window pending from 1007.5 us, beam 1010 us to 2010 us

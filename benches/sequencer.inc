@@ -22,9 +22,3 @@ aadcor [sample_d hold_d] adc_d adc_or
 aadc [adc_d ~adc_d] [adc_on adc_onb] adc_drive
 .model adc_or d_or(rise_delay=100p fall_delay=100p)
 .model adc_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-
-* bench clock, 10 MHz with 10 ns edges, crossing vddl/2 at 50 ns + k 100 ns
-* It reaches only the sequencer's input bridge; each sharp edge restarted the solver's
-* step at a few picoseconds, and 10 ns edges take a third fewer time points.
-vclk clk_src 0 pulse(0 {vddl} 45n 10n 10n 40n 100n)
-rclk clk_src clk 100

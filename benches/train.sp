@@ -11,6 +11,7 @@ wolframcup window train, six windows at the shortest spacing, the range alternat
 .include benches/fixture.inc
 
 .include benches/sequencer.inc
+.include benches/clock.inc
 
 * windows
 * gate rises with en, falls t_fall into each window and is raised again 0.5 us later, so that

@@ -11,6 +11,7 @@ wolframcup wake from power-down in both ranges
 .include benches/fixture.inc
 
 .include benches/sequencer.inc
+.include benches/clock.inc
 
 * low range: en and gate rise together, gate falls, the reset closes again and en falls
 * range_hi rises in SLEEP

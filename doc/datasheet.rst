@@ -121,10 +121,10 @@ Operating conditions
      - 10
      -
      - MHz
-   * - detector capacitance at ``iin`` (Detector capacitance below)
+   * - detector capacitance at ``iin``, with the 16-clock reset (Detector capacitance below)
      - 6
      - 10
-     -
+     - 450
      - pF
    * - ADC sampling load on ``vout``: switch and capacitor
      -
@@ -214,7 +214,45 @@ With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and fol
 Detector capacitance
 --------------------
 
-Every bench holds a detector of 10 pF with 100 GOhm at ``iin``. A smaller detector raises the integrator's feedback factor and its loop crossing, and a larger one raises the noise gain of the OTA. The sweep of doc/detector.rst (``make detector``, outside CI) gives the output noise, the input charge noise and the phase margins for 1 to 100 pF at every corner. Below 6 pF the integrator's phase margin falls under 60 deg (59.3 deg at 5 pF at fast, 63.9 deg at 6 pF). The low-range output noise grows roughly as the square root of the detector capacitance and passes the 0.5 mV of the specification between 10 and 20 pF at tt and fast (0.51 and 0.61 mV at 20 pF). A detector on a long cable therefore reads with more noise, and how far the 16-clock reset clears it after a full-scale window is not yet characterised.
+Every bench holds a detector of 10 pF with 100 GOhm at ``iin``. A Faraday cup on a cable adds the cable's capacitance, about 100 pF a metre of coaxial cable. A smaller detector raises the integrator's feedback factor and its loop crossing, and a larger one raises the noise gain of the OTA and slows the summing node's settling while the reset is closed. The sweep of doc/detector.rst (``make detector``, outside CI) gives the reset's residue, the output noise, the input charge noise and the phase margins for 1 to 1000 pF at every corner. Its figures below come from the extracted macro (the loop deck from the extracted leaves), on the tree of commit f8e98cc with the detector sweep's working changes.
+
+Below 6 pF the integrator's phase margin falls under 60 deg (59.1 deg at 5 pF at fast in the sweep, and 63.9 deg at 6 pF in a loop run on commit 5673128), and with 1 pF the reset leaves up to 19.2 mV after a full-scale window (slow). The low-range output noise grows roughly as the square root of the detector capacitance, a little faster above 100 pF, and passes the 0.5 mV of the specification between 10 and 20 pF at tt and fast (0.50 and 0.60 mV at 20 pF).
+
+The shortest reset (16 clocks, 1.6 us) clears a full-scale high-range window (8 pC) to within 1 mV at every corner for a detector of up to 450 pF, which is a 10 pF cup on about 4.4 m of such cable. There the low-range output noise is 2.29 to 3.52 mV rms, or 2.5 to 3.2 fC at the input. The first swept detector beyond it, 460 pF, leaves -1.02 mV at slow. The residue grows steeply with the capacitance, from under 0.1 mV at 200 pF to about 10 mV at 1000 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest detector within 1 mV (pF)
+     - Residue there (mV)
+     - Next swept detector (pF)
+     - Residue there (mV)
+     - Low-range output noise at 450 pF (mV rms)
+   * - tt
+     - 480
+     - -0.92
+     - 500
+     - -1.16
+     - 2.91
+   * - slow
+     - 450
+     - -0.90
+     - 460
+     - -1.02
+     - 2.29
+   * - fast
+     - 500
+     - -0.54
+     - 700
+     - -3.37
+     - 3.52
+
+A larger detector needs a longer reset. The reset stays closed while ``gate`` is low and for at least 16 clocks: it closes 8 to 9 clocks after ``gate`` falls and opens 2 to 3 clocks after ``gate`` rises (Window timing above). Holding ``gate`` low between windows for at least 71 clocks (7.1 us at 10 MHz) therefore gives a reset of at least 64 clocks, at the cost of that dead time. The sequencer can instead be rebuilt with ``RESET_CLOCKS`` set to 64 in ``rtl/sequencer.sv``, which holds every reset for at least 64 clocks whatever ``gate`` does. The regate deck with a 6.4 us reset (``signoff sim signoff/wolframcup.toml regate --corner CORNER --at cdet=1000p --at t_reset=6.4u`` on the same tree) left -0.31, -0.03 and 0.24 mV at slow, tt and fast with 1000 pF, while a 3.2 us reset left -1.15 mV at slow with 700 pF. A longer reset does not lower the noise, which with 1000 pF is 3.8 to 5.9 mV rms (4.3 to 5.4 fC at the input).
+
+.. image:: detector.png
+
+With a large detector the integrator also settles more slowly after the beam stops. In the same regate runs ``out`` was still moving 0.6 us after the current ended with 1000 pF, and its lowest level in the window rose from 0.508 V at 10 pF to 0.554 V at 450 pF at tt. The read of a window whose ``hold`` follows the end of the beam within a few clocks was not swept against the detector.
 
 Error model
 -----------

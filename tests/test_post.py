@@ -183,6 +183,40 @@ def test_proof_refuses_a_missing_hold(tmp_path):
         post.proof(tmp_path)
 
 
+@pytest.mark.parametrize("bench, figure", [("testbench", "q_low_fc"), ("short", "q_short_fc")])
+@pytest.mark.parametrize("step", [0.0105, -0.0021])
+def test_one_window_read(tmp_path, bench, figure, step):
+    t = np.linspace(0, 1008e-6, 201601)
+    sample = pulses(t, [5.4e-6], 100e-9)
+    hold = pulses(t, [1006.3e-6], 400e-9)
+    adc = np.full_like(t, 1.3)
+    adc[t >= 5.45e-6] = 2.28
+    adc[t >= 1006.35e-6] = 2.28 - step
+    write(tmp_path / f"{bench}.txt", {"time": t, "v(vadc)": adc, "v(sample)": sample, "v(hold)": hold})
+    figures = getattr(post, bench)(tmp_path)
+    assert figures[figure] == pytest.approx(step * 1e3, rel=1e-6)
+
+
+def test_testbench_refuses_two_windows(tmp_path):
+    t = np.linspace(0, 2011.5e-6, 402301)
+    sample = pulses(t, [5.4e-6, 1009.2e-6], 100e-9)
+    hold = pulses(t, [1006.3e-6, 2010.5e-6], 400e-9)
+    write(tmp_path / "testbench.txt", {"time": t, "v(vadc)": np.full_like(t, 2.0), "v(sample)": sample, "v(hold)": hold})
+    with pytest.raises(MeasureError):
+        post.testbench(tmp_path)
+
+
+def test_testbench_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.testbench(tmp_path)
+
+
+def test_testbench_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "testbench.txt").write_text("time v(vadc) v(sample) v(hold)\n0 2.28 0 nope\n")
+    with pytest.raises(MeasureError):
+        post.testbench(tmp_path)
+
+
 def test_supply_means(tmp_path):
     t = np.linspace(0, 40e-6, 4001)
     current = np.where(t < 20e-6, 0.3e-6, 290e-6)

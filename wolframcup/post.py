@@ -421,14 +421,23 @@ def regate(folder):
     return {"residual_mv": (again - start) * 1e3, "out_low_v": float(out_window.min())}
 
 
-def short(folder):
-    table = read_table(folder / "short.txt")
+def one_read(path):
+    """the charge of the one low-range window in a record, over the nominal 1 pF"""
+    table = read_table(path)
     t = column(table, "time")
     args = (t, column(table, "v(vadc)"), column(table, "v(sample)"), column(table, "v(hold)"))
     charges = reads(*args, capacitance=LOW_RANGE_NOMINAL)
     if len(charges) != 1:
-        raise MeasureError(f"{len(charges)} windows read, the short window has one")
-    return {"q_short_fc": charges[0] * 1e15}
+        raise MeasureError(f"{path}: {len(charges)} windows read, where the bench has one")
+    return charges[0]
+
+
+def short(folder):
+    return {"q_short_fc": one_read(folder / "short.txt") * 1e15}
+
+
+def testbench(folder):
+    return {"q_low_fc": one_read(folder / "testbench.txt") * 1e15}
 
 
 def ota_gain(folder):
@@ -527,6 +536,7 @@ BENCHES = {
     "follower": follower,
     "ota_gain": ota_gain,
     "short": short,
+    "testbench": testbench,
     "regate": regate,
     "proof": proof,
     "train": train,

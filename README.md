@@ -87,7 +87,7 @@ The `inl` bench integrates 1 pC (10 nA for 100 us) in the low range and prints `
 | input charge noise, high range | 0.895 fC, 5587 e | 0.862 fC, 5379 e | 0.883 fC, 5512 e |
 | read move for `vdd` 50 mV up and down, as input charge | -0.089 and 0.086 fC | | -0.088 and 0.077 fC |
 
-The detector sweep of [doc/detector.rst](doc/detector.rst) (`make detector`, once outside CI, on the circuits and layouts of commit 5673128) gives the noise and the phase margins for a detector of 1 to 100 pF at every corner. The integrator's phase margin falls under 60 deg below 6 pF (63.9 deg at 6 pF at fast, `signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p`), and the low-range noise passes 0.5 mV between 10 and 20 pF at tt and fast, so a detector of 6 to 10 pF meets every row, and a larger one reads with more noise ([doc/failures.rst](doc/failures.rst), phase margin with a small detector).
+The detector sweep of [doc/detector.rst](doc/detector.rst) (`make -j3 detector`, once outside CI, on the extracted macro and, for the loop deck, the extracted leaves, on the tree of commit f8e98cc with the detector sweep's working changes, 1606 s of wall time and 80.5 CPU-minutes) gives the residue that the 16-clock reset leaves after a full-scale high-range window, the noise and the phase margins for a detector of 1 to 1000 pF at every corner. The integrator's phase margin falls under 60 deg below 6 pF (63.9 deg at 6 pF at fast, `signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p` on commit 5673128), the low-range noise passes 0.5 mV between 10 and 20 pF at tt and fast, and the reset clears the window to within 1 mV at every corner up to 450 pF (-1.02 mV at slow with 460 pF, where the low-range noise is already 2.3 to 3.5 mV rms). A detector of 6 to 10 pF therefore meets every row, a larger one reads with more noise, and one above 450 pF needs a longer reset, as the datasheet's section on detector capacitance describes ([doc/failures.rst](doc/failures.rst), phase margin with a small detector).
 
 ### Window train
 
@@ -263,7 +263,7 @@ The tests are the unit tests of the measurement code, the coupling figures, the 
 
 Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The last run, on commit 5b2ed6a after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
 
-Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j2 detector LABEL=TEXT` (which writes `doc/detector.rst`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j3 detector LABEL=TEXT` (which writes `doc/detector.rst` and its plot `doc/detector.png`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
 ### CPU time of each step
 
