@@ -367,11 +367,18 @@ The drawn blocks inside the macro are each signed off alone as well, in a config
 
 .. image:: lshift_layout.png
 
-The benches that call a block alone simulate the OTA and the follower with each transistor's fingers merged into one device, and the core, the bias and the level shifter as Magic extracts them. Magic's own netlist of ``ota_core`` reads about 0.037 pA more leakage out of ``sum`` than the merged one, from the input pair's fingers, for a cause that was not found (README, merged and Magic's netlists). The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
+The benches that call a block alone simulate the OTA and the follower with each transistor's fingers merged into one device, and the core, the bias and the level shifter as Magic extracts them. Magic's own netlist of the macro reads about 0.037 pA more leakage out of ``sum`` than the merged one. The difference is rounding in the solver across the 55 mOhm series resistor of C0's kit model, which is integrated on C0 and follows the order of the solver's matrix, and not a current of the circuit (README, merged and Magic's netlists), so every leakage figure carries an error of up to about 0.04 pA. The sequencer has been placed and routed by the kit's stock flow for its timing rows only.
+
+Symbol and testbench
+--------------------
+
+The macro has an xschem symbol, ``xschem/channel.sym``, with one pin for each port and the channel subcircuit as its netlist (``spice_sym_def`` includes ``circuits/channel.spice``, so xschem orders the pins by the subcircuit's own port list). ``xschem/xschemrc`` reads the kit's xschem settings with ``PDK`` set to ihp-sg13g2 and adds the folder and the project's root to the symbol path, so the symbol is placed beside the kit's symbols. The control pins ``rst``, ``s3``, ``hi``, ``s2`` and ``pd`` are on the left with ``iin`` and ``vref``, ``vout`` on the right, ``vdd`` and ``vddl`` on top and ``vss`` below.
+
+The testbench ``xschem/channel_tb.sch`` holds one low-range window of 10 pA for 1 ms with the benches' fixture: the supplies ramped from zero, ``vref`` through 100 Ohm, the detector of 10 pF with 100 GOhm returned to ``vref``, the 10 MHz clock with 10 ns edges through 100 Ohm, the sequencer co-simulated in a code block with its outputs through 10 Ohm of wiring and 100 Ohm into the control pins, and the ADC sampling load (``xschem/adc_load.sym``). ``make`` netlists it with xschem into ``build/xschem/channel_tb.spice``. ``signoff/channel.toml`` runs that deck on the extracted macro at tt, where signoff supplies the kit's models, the corner and Magic's netlist of the macro in place of its schematic, and the row ``testbench_read`` holds the double-sampled read to 9.5 to 10.5 fC. @@TBREAD@@ A symbol with the names of its ``rst`` and ``s3`` pins swapped reads @@FAULT@@ and misses the row (planted fault ``symbol_rst_s3_swapped``). The deck takes the kit's models, ``vdd``, ``vddl``, the temperature and the project's root (``$ROOT``, in the path of the co-simulated sequencer) from signoff, as every bench of the project does, and was not run with ngspice alone.
 
 Open items
 ----------
 
 Every row of the specification is met at every corner in the CI run of 2c8727f, and ``signoff/bias.toml``, ``signoff/channel.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
 
-Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and the reset's settling with a large detector on a cable is not yet characterised. The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.
+Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and one above 450 pF needs a reset longer than 16 clocks (Detector capacitance). The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

@@ -316,13 +316,13 @@ A clean clone's CI run of release 0.4 was read with the netlists of the new leav
    * - G1
      - On Magic's own netlists the model's agreement error is 0.044 mV at tt against 0.007 mV on the merged ones, with the OTA's offset and gain the same in both, so about 0.037 pA out of ``sum`` appears only in a transient.
      - minor
-     - Release 0.7: the slope of every inner node of ``ota_core`` and of the pair's well over the leakage window in both netlist forms, and the cause removed or stated.
-     - Release 0.7.
+     - The slope of every net of ``ota_core`` and both boosters, the pair's well and common source among them, was fitted over the leakage window in both forms. No net settles there, and the nets that move follow ``out``. The difference is rounding in the solver across the 55 mOhm series resistor of C0's cap_cmim model, integrated on C0 and set by the order of the solver's matrix: with that resistor at 55 Ohm both forms agree within 0.22 fA. The benches keep the kit's model, and the README states the error of up to about 0.04 pA that every leakage figure carries.
+     - ``make -j2 netlists`` (the leakage window of both forms, each with the kit's resistor and with 55 Ohm) on commit d11bde0, recorded in the README, and ``tests/test_netlists_slopes.py``.
    * - G2
      - No record says how the 16-clock reset clears a full-scale high-range window as the detector grows with its cable, and a large detector leaves a residue far above 1 mV.
      - serious
-     - Release 0.7: a sweep of the detector at every corner on the drawn macro, and the largest detector that the reset clears within 1 mV in the datasheet. This release gives the noise and phase margins from 1 to 100 pF (doc/detector.rst).
-     - Release 0.7.
+     - ``make detector`` sweeps the detector from 1 to 1000 pF at every corner on the extracted macro with the regate, noise and loop benches. The 16-clock reset clears a full-scale high-range window within 1 mV up to 450 pF, where the low-range noise is 2.29 to 3.52 mV rms, and 460 pF leaves -1.02 mV at slow. The datasheet states that limit, and a reset of at least 64 clocks (``gate`` held low for 71 clocks, or ``RESET_CLOCKS`` of 64) beyond it.
+     - The sweep on the tree of commit f8e98cc with its working changes, in doc/detector.rst and doc/detector.png, and ``tests/test_detector.py``.
    * - G3
      - The same commit summed 94.4 CPU-minutes in the project's run and 124.5 on a slower machine, so the 150 CPU-minute budget is nearer than one run suggests.
      - minor
@@ -366,8 +366,8 @@ The plan for the channel macro was read with the earlier reviews, the tool notes
    * - H5
      - A testbench netlisted by xschem and run outside signoff simulates the schematic and passes with swapped pins.
      - minor
-     - Release 0.7: the netlisted testbench runs as a deck of the macro's configuration with a row on its read.
-     - Release 0.7.
+     - ``make`` netlists the testbench schematic with the channel's symbol, and ``signoff/channel.toml`` runs that deck on the extracted macro with the row ``testbench_read`` on its read at tt.
+     - That row, and the planted fault ``symbol_rst_s3_swapped``, which swaps the names of the symbol's ``rst`` and ``s3`` pins and must fail it.
    * - H6
      - 0.1 fF from ``sum`` to each of ``rst_h``, ``rst_hb`` and ``s3_h`` allows 0.66 to 0.72 fC, against the budget's 0.5 fC.
      - minor

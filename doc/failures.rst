@@ -189,3 +189,23 @@ First sign-off run of the macro
 -------------------------------
 
 The first CI run with the macro (commit ffa2680) failed twice. The ``inl`` bench's post step asked for ``v(xdut.xcore.p1)``, which names p1 inside a core subcircuit, while the macro's flat netlist has it as ``xdut.xcore_p1``, so no INL figure came at any corner. The post step now takes whichever of the two names the run wrote, and refuses a run that wrote both or neither. The planted fault ``boost_uncompensated`` drops the boosters' compensation device, which makes the booster cell narrower, and the macro's script had the booster's extent and track ends as numbers, so its routes missed the narrower cell's tracks and the macro failed LVS in the fault's build, which is no catch. The script now reads the booster's outline and port tracks from the drawn cell, and rebuilds the same macro shape for shape.
+
+Leakage of Magic's netlist against the merged one
+-------------------------------------------------
+
+Magic's netlist of the macro read 0.037 pA more leakage out of ``sum`` than the finger-merged one, in the proof, the leakage bench and the model bench alike. A fit of every net of the OTA over the leakage window in both forms (``make -j2 netlists``, commit d11bde0) found no net still settling. The difference is the solver's rounding across the 55 mOhm series resistor of C0's cap_cmim model, 18 S between ``iin`` and C0's inner plate, which recurs at every time step and is integrated on C0. With that resistor raised to 55 Ohm the two forms agree within 0.22 fA. The benches keep the kit's model unchanged, and the README states the error.
+
+Residue after the reset with a large detector
+---------------------------------------------
+
+With a large detector the summing node settles slowly while the reset is closed, so the 16-clock reset (1.6 us) leaves -1.02 mV after a full-scale high-range window with 460 pF at slow, and -11.8 mV with 1000 pF (``make detector``, on the tree of commit f8e98cc with the sweep's working changes). At 1000 pF and slow the residue falls to -4.0 mV with a 3.2 us reset and to -0.31 mV with 6.4 us. The datasheet limits the detector to 450 pF with the 16-clock reset and gives a reset of at least 64 clocks for a larger one.
+
+xschem and the machine's kit
+----------------------------
+
+The first netlist of the testbench left out the channel and the ADC load. The kit's xschemrc chooses its paths from the environment's ``PDK``, which names another kit on this machine, and stopped before the project's folder was added to the symbol path. ``xschem/xschemrc`` sets ``PDK`` to ihp-sg13g2 before it reads the kit's file, and the make rule fails on a missing symbol or an xschem error.
+
+The macro's configuration with a merged netlist
+-----------------------------------------------
+
+Giving ``signoff/channel.toml`` the merged netlist of the macro through ``extracted`` made ``signoff extract`` write that given netlist to ``build/extracted/channel.spice`` in place of Magic's, so the merged netlist was rebuilt from itself. The planted fault ``s3_beside_sum`` then read the clean 0.055 fF and was not caught. The macro's own configuration keeps Magic's netlist, as every configuration of a block alone does, and ``make`` takes Magic's extraction from it.

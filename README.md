@@ -139,7 +139,20 @@ The macro's netlist merges the same way, and the core, the bias and the level sh
 | leakage, high range | leakage | -0.0274 pA | -0.0692 pA |
 | model less transistors, 10 pA for 1 ms | model | 0.0073 mV | 0.0435 mV |
 
-The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. It sits in the input pair's fingers. Magic's netlist with only the `inn` side of the pair merged reads -0.0108 pA in the low range, as the merged netlist does, and `ota_core` as its schematic reads -0.0058 pA. Neither form draws a gate current above 1e-16 A at an operating point of the OTA alone or in a transient of the pair's devices alone, at 27 C and 85 C, and tightening the solver's tolerances tenfold and a hundredfold or lowering `gmin` to 1e-15 S did not move either figure, so the cause was not found. The difference is 2% of the 2 pA leakage row and 8% of the 0.5 pA budget, and every row is met with either netlist where it was run. A scratch cell of a few multi-finger devices showed the same drain current and gate capacitance in both forms and a drain and source capacitance up to 16% apart, which the PSP model's bulk and well resistances, scaled by `ng`, explain in part.
+The pedestal and the capacitance agree, and the proof runs 30% faster on the merged netlists. The reads and the leakage differ by the same current, about 0.037 pA more out of `sum` with Magic's netlist: 0.037 fC in each 1 ms window of the proof, a linear drift of `vout` over the window of the model's transistor run, and 0.037 to 0.042 pA in the leakage bench. Magic's netlist with only the `inn` side of the input pair merged read as the merged netlist does, and neither form drew a gate current above 1e-16 A at an operating point, nor moved with tighter tolerances or a lower `gmin`.
+
+The difference is an artefact of the solver and not a current of the circuit. `make -j2 netlists` runs the low-range half of the leakage bench (`netlists/leakage_nodes.sp`, reltol 1e-6 and abstol 1e-15 as in the bench) at tt with nominal devices on the extracted macro through `netlists/wolframcup.toml`, on the merged netlists and on Magic's own (`-D form=extracted`), and both again with the series resistor of C0's kit model raised from 55 mOhm to 55 Ohm (`--at c0_series=55`, an `alter` of C0's instance). `python3 -m netlists.slopes` fits a line over the zero-input window to every net of `ota_core` and both boosters, and prints each slope beside the net's extracted capacitance to `iin`. The figures below are from the run of commit d11bde0, at 27 C.
+
+| Figure | merged | Magic's | merged, C0 at 55 Ohm | Magic's, C0 at 55 Ohm |
+|---|---|---|---|---|
+| leakage, low range | 0.00006 pA | -0.0374 pA | -0.0013 pA | -0.0015 pA |
+| slope of `out` | -0.055 mV/s | 37.12 mV/s | 1.28 mV/s | 1.50 mV/s |
+| slope of `xota_vgo` | 0.0004 mV/s | -0.290 mV/s | -0.0100 mV/s | -0.0117 mV/s |
+| slope of `xota_xcore_c` | 0.000003 mV/s | 0.029 mV/s | 0.0010 mV/s | 0.0012 mV/s |
+| slope of `xota_xcore_tail` (the pair's well and common source, 71 fF to `iin`) | below 0.001 mV/s | below 0.001 mV/s | below 0.001 mV/s | below 0.001 mV/s |
+| CPU time of the run | 10.9 s | 16.3 s | 10.9 s | 15.4 s |
+
+No net of the OTA is still settling in the window. The tail, which faces `iin` with 71 fF, moves by less than 1 uV/s in every run, and the nets that do move follow `out` at a fixed fraction of its slope in all four runs (`xota_vgo` at -0.0078), so they follow the drift and do not cause it. The largest current that a difference of slopes drives into `iin` through the wiring is 0.09 fA, from `out`. The kit's cap_cmim model puts a 55 mOhm resistor in series with the capacitor, so C0 places 18 S between `iin` and its inner plate. One rounding step of a node at 1.5 V (2.2e-16 V) across 18 S is 4 fA, and while the circuit barely moves the same rounding recurs at every time step and is integrated on C0 like an input current. Its size follows the order of the solver's matrix, which differs between the two netlists. With the resistor at 55 Ohm (55 ps with 1 pF, far above any bandwidth of the channel) the two forms agree within 0.22 fA. In runs of copies of the same deck outside the project, Magic's netlist read -0.023 pA with ngspice's KLU solver in place of the default one, and a 0 V source in series with every element on `iin`, which changes only the matrix, took it to -2.6 fA and the merged one to -2.4 fA. The same runs at 85 C (`--at temp=85`) read -0.0077 and -0.0452 pA with the kit's resistor and -0.0122 pA in both forms at 55 Ohm. The benches keep the kit's model as it is, so every leakage figure of the project carries this error of up to about 0.04 pA, 2% of the 2 pA row, and the merged netlist reads near the 55 Ohm figure by chance (1.3 fA high at 27 C, 4.5 fA high at 85 C). The high range, whose seven bank units carry the same series resistor at p1, was not run this way.
 
 ## Channel macro
 
@@ -173,6 +186,13 @@ Every bench that runs the channel simulates the macro's flat extraction, finger-
 | ota_gain | `ota_core` and both `gain_boost` on the bias cell |
 | follower, startup | the follower on the bias cell, and the bias cell |
 | lshift | one level shifter, behind the kit's cells as their schematics |
+| testbench (`signoff/channel.toml`) | the macro, flat, as Magic extracts it |
+
+## Symbol and testbench
+
+`xschem/channel.sym` is the macro's symbol for xschem: one pin a port, and the channel subcircuit as its netlist through `spice_sym_def`, which includes `circuits/channel.spice` and lets xschem order the pins by that subcircuit's ports. `xschem/xschemrc` reads the kit's xschem settings (with `PDK` set to ihp-sg13g2, since the kit's file otherwise takes the machine's `PDK`) and adds the folder and the project's root to the symbol path, so a designer places the symbol beside the kit's own. The testbench `xschem/channel_tb.sch` draws one low-range window of 10 pA for 1 ms with the benches' fixture: supplies, `vref` through 100 Ohm, the 10 pF and 100 GOhm detector, the 10 MHz clock through 100 Ohm, the sequencer's inputs, 100 Ohm on each control line, and the ADC sampling load (`xschem/adc_load.sym`). A code block includes the sequencer's co-simulation (`benches/sequencer.inc`, whose clock now stands apart in `benches/clock.inc` for the decks that draw none) and the run commands. `make` netlists the testbench with `xschem -n -s -q -x` into `build/xschem/channel_tb.spice`, giving xschem a HOME of its own under `build/` and failing on a missing symbol or an xschem error.
+
+`signoff/channel.toml` runs that deck as the bench `testbench` on Magic's extraction of the macro at tt, and the row `testbench_read` holds its double-sampled read to 9.5 to 10.5 fC. The planted fault `symbol_rst_s3_swapped` swaps the names of the symbol's `rst` and `s3` pins, so the reset's control line reaches `s3` and the other way round, and reads @@FAULT@@.
 
 ## Schematic and extracted channel
 
@@ -243,6 +263,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 |---|---|---|---|---|
 | C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught |
 | `s3_h` carried on Metal3 over the core, one track above the `sum` track, as a slip in routing could | `signoff/channel.toml` | `tests/faults/s3_beside_sum.patch` (the macro's layout script, GDS rebuilt) | row `control_coupling` | caught, 1.89 fF |
+| the names of the symbol's `rst` and `s3` pins swapped | `signoff/channel.toml` | `tests/faults/symbol_rst_s3_swapped.patch` (the testbench netlisted again) | row `testbench_read` | @@FAULTROW@@ |
 | gain-boost compensation left out, in the schematic and the layout script of `gain_boost` | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` (the leaf's and the macro's GDS and merged netlists rebuilt) | row `boost_phase_margin` | caught, 53.1 to 53.6 deg |
 | noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught |
 | s3 closing in the clock where the reset opens | `signoff/wolframcup.toml` | `tests/faults/overlap_s3.patch` | row `sequencer_bench` | caught, 1436 failed checks |
@@ -257,13 +278,13 @@ The main job is the proof at the typical corner, which runs the sequencer in ngs
 
     make proof
 
-The tests are the unit tests of the measurement code, the coupling figures, the macro's abstract, the CPU-time table, the model, the finger merge, the sequencer benches' wrapper, the flow's report reading, the datasheet's generators and the detector page's writer, the kit-rule measurement of every drawn block and of the macro, then the whole sign-off on every configuration in `signoff/`:
+The tests are the unit tests of the measurement code, the coupling figures, the macro's abstract, the CPU-time table, the model, the finger merge, the sequencer benches' wrapper, the flow's report reading, the datasheet's generators the detector page's writer and plot, the node slopes of the leakage window, the kit-rule measurement of every drawn block and of the macro, then the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The last run, on commit 5b2ed6a after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. It also netlists the testbench schematic with xschem. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The last run, on commit 5b2ed6a after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
 
-Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare` and `make -j3 detector LABEL=TEXT` (which writes `doc/detector.rst` and its plot `doc/detector.png`). Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
+Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare`, `make -j3 detector LABEL=TEXT` (which writes `doc/detector.rst` and its plot `doc/detector.png`) and `make -j2 netlists`. Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
 ### CPU time of each step
 
@@ -338,6 +359,7 @@ The project needs these tools on the machine:
 | KLayout 0.30 | `klayout` runs the layout script with the kit's PCells; the Python module `klayout` reads layouts in the kit-rule measurement |
 | IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` | device models, PCells, DRC and LVS rules, and the 1.2 V standard cells |
 | Yosys with read_slang, OpenROAD, and OpenROAD-flow-scripts at `$FLOW_HOME` with platform ihp-sg13g2 | the sequencer's stock flow |
+| xschem 3.4 | netlists the testbench schematic with the channel's symbol |
 | Python 3 with numpy, scipy, matplotlib and pytest | the measurement code, the model, the plots and the tests |
 
 ## Files
@@ -352,7 +374,8 @@ The project needs these tools on the machine:
 | `benches/` | one ngspice deck a bench, with the shared detector fixture, the ADC load and the co-simulated sequencer, and the sequencer's two Icarus benches with their wrapper `seq_bench.py` |
 | `wolframcup/` | the measurement code that turns the decks' waveforms into figures, and the coupling figures of an extracted netlist; it imports nothing outside itself |
 | `signoff/` | the sign-off configurations of the channel, of the drawn macro and of each drawn block, the locked limits and the pending list |
-| `crossings/`, `mismatch/`, `detector/` | configurations and writers of the runs outside CI: the crossings page, the mismatch runs, and the page of the detector sweep |
+| `xschem/` | the channel's symbol, the testbench schematic with the ADC load's symbol, and the xschem settings that add them to the kit's |
+| `crossings/`, `mismatch/`, `detector/`, `netlists/` | configurations and writers of the runs outside CI: the crossings page, the mismatch runs, the page and plot of the detector sweep, and the leakage window of both netlist forms with its node slopes |
 | `tests/` | unit tests, test layouts, netlists and reports in `tests/cases/`, and the planted test bugs |
 | `doc/` | the datasheet with its generated table and plots, their generators (`datasheet.py`, `plots.py`, `records.py` for the model records, and `cputime.py` for the README's table of CPU time), the model records, the design review, the design failures, the crossings and the layout plots |
 
