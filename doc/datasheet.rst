@@ -374,7 +374,7 @@ Symbol and testbench
 
 The macro has an xschem symbol, ``xschem/channel.sym``, with one pin for each port and the channel subcircuit as its netlist (``spice_sym_def`` includes ``circuits/channel.spice``, so xschem orders the pins by the subcircuit's own port list). ``xschem/xschemrc`` reads the kit's xschem settings with ``PDK`` set to ihp-sg13g2 and adds the folder and the project's root to the symbol path, so the symbol is placed beside the kit's symbols. The control pins ``rst``, ``s3``, ``hi``, ``s2`` and ``pd`` are on the left with ``iin`` and ``vref``, ``vout`` on the right, ``vdd`` and ``vddl`` on top and ``vss`` below.
 
-The testbench ``xschem/channel_tb.sch`` holds one low-range window of 10 pA for 1 ms with the benches' fixture: the supplies ramped from zero, ``vref`` through 100 Ohm, the detector of 10 pF with 100 GOhm returned to ``vref``, the 10 MHz clock with 10 ns edges through 100 Ohm, the sequencer co-simulated in a code block with its outputs through 10 Ohm of wiring and 100 Ohm into the control pins, and the ADC sampling load (``xschem/adc_load.sym``). ``make`` netlists it with xschem into ``build/xschem/channel_tb.spice``. ``signoff/channel.toml`` runs that deck on the extracted macro at tt, where signoff supplies the kit's models, the corner and Magic's netlist of the macro in place of its schematic, and the row ``testbench_read`` holds the double-sampled read to 9.5 to 10.5 fC. @@TBREAD@@ A symbol with the names of its ``rst`` and ``s3`` pins swapped reads @@FAULT@@ and misses the row (planted fault ``symbol_rst_s3_swapped``). The deck takes the kit's models, ``vdd``, ``vddl``, the temperature and the project's root (``$ROOT``, in the path of the co-simulated sequencer) from signoff, as every bench of the project does, and was not run with ngspice alone.
+The testbench ``xschem/channel_tb.sch`` holds one low-range window of 10 pA for 1 ms with the benches' fixture: the supplies ramped from zero, ``vref`` through 100 Ohm, the detector of 10 pF with 100 GOhm returned to ``vref``, the 10 MHz clock with 10 ns edges through 100 Ohm, the sequencer co-simulated in a code block with its outputs through 10 Ohm of wiring and 100 Ohm into the control pins, and the ADC sampling load (``xschem/adc_load.sym``). ``make`` netlists it with xschem into ``build/xschem/channel_tb.spice``. ``signoff/channel.toml`` runs that deck on the extracted macro at tt, where signoff supplies the kit's models, the corner and Magic's netlist of the macro in place of its schematic, and the row ``testbench_read`` holds the double-sampled read to 9.5 to 10.5 fC. It read 9.894 fC in the CI run of commit 9022802. A symbol with the names of its ``rst`` and ``s3`` pins swapped reads -0.047 fC in the same run and misses the row (planted fault ``symbol_rst_s3_swapped``). The deck takes the kit's models, ``vdd``, ``vddl``, the temperature and the project's root (``$ROOT``, in the path of the co-simulated sequencer) from signoff, as every bench of the project does, and was not run with ngspice alone.
 
 Open items
 ----------

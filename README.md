@@ -192,7 +192,7 @@ Every bench that runs the channel simulates the macro's flat extraction, finger-
 
 `xschem/channel.sym` is the macro's symbol for xschem: one pin a port, and the channel subcircuit as its netlist through `spice_sym_def`, which includes `circuits/channel.spice` and lets xschem order the pins by that subcircuit's ports. `xschem/xschemrc` reads the kit's xschem settings (with `PDK` set to ihp-sg13g2, since the kit's file otherwise takes the machine's `PDK`) and adds the folder and the project's root to the symbol path, so a designer places the symbol beside the kit's own. The testbench `xschem/channel_tb.sch` draws one low-range window of 10 pA for 1 ms with the benches' fixture: supplies, `vref` through 100 Ohm, the 10 pF and 100 GOhm detector, the 10 MHz clock through 100 Ohm, the sequencer's inputs, 100 Ohm on each control line, and the ADC sampling load (`xschem/adc_load.sym`). A code block includes the sequencer's co-simulation (`benches/sequencer.inc`, whose clock now stands apart in `benches/clock.inc` for the decks that draw none) and the run commands. `make` netlists the testbench with `xschem -n -s -q -x` into `build/xschem/channel_tb.spice`, giving xschem a HOME of its own under `build/` and failing on a missing symbol or an xschem error.
 
-`signoff/channel.toml` runs that deck as the bench `testbench` on Magic's extraction of the macro at tt, and the row `testbench_read` holds its double-sampled read to 9.5 to 10.5 fC. The planted fault `symbol_rst_s3_swapped` swaps the names of the symbol's `rst` and `s3` pins, so the reset's control line reaches `s3` and the other way round, and reads @@FAULT@@.
+`signoff/channel.toml` runs that deck as the bench `testbench` on Magic's extraction of the macro at tt, and the row `testbench_read` holds its double-sampled read to 9.5 to 10.5 fC. The planted fault `symbol_rst_s3_swapped` swaps the names of the symbol's `rst` and `s3` pins, so the reset's control line reaches `s3` and the other way round, and reads -0.047 fC in the CI run of commit 9022802, where the clean testbench read 9.894 fC.
 
 ## Schematic and extracted channel
 
@@ -259,11 +259,11 @@ Each configuration passes the kit's DRC, Magic extraction and netgen LVS in the 
 
 Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
-| Fault | Configuration | Patch | Must fail | Result in the CI run of 2c8727f |
+| Fault | Configuration | Patch | Must fail | Result in the CI run of 9022802 |
 |---|---|---|---|---|
 | C0 drawn with its plates swapped | `signoff/core.toml` | `tests/faults/c0_plates_swapped.patch` (layout script, GDS rebuilt) | lvs | caught |
 | `s3_h` carried on Metal3 over the core, one track above the `sum` track, as a slip in routing could | `signoff/channel.toml` | `tests/faults/s3_beside_sum.patch` (the macro's layout script, GDS rebuilt) | row `control_coupling` | caught, 1.89 fF |
-| the names of the symbol's `rst` and `s3` pins swapped | `signoff/channel.toml` | `tests/faults/symbol_rst_s3_swapped.patch` (the testbench netlisted again) | row `testbench_read` | @@FAULTROW@@ |
+| the names of the symbol's `rst` and `s3` pins swapped | `signoff/channel.toml` | `tests/faults/symbol_rst_s3_swapped.patch` (the testbench netlisted again) | row `testbench_read` | caught, -0.047 fC |
 | gain-boost compensation left out, in the schematic and the layout script of `gain_boost` | `signoff/wolframcup.toml` | `tests/faults/boost_uncompensated.patch` (the leaf's and the macro's GDS and merged netlists rebuilt) | row `boost_phase_margin` | caught, 53.1 to 53.6 deg |
 | noise deck linearised in power-down | `signoff/wolframcup.toml` | `tests/faults/noise_powered_down.patch` | row `noise_operating_point` | caught |
 | s3 closing in the clock where the reset opens | `signoff/wolframcup.toml` | `tests/faults/overlap_s3.patch` | row `sequencer_bench` | caught, 1436 failed checks |
@@ -282,7 +282,7 @@ The tests are the unit tests of the measurement code, the coupling figures, the 
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. It also netlists the testbench schematic with xschem. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The last run, on commit 5b2ed6a after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share: the proof takes 45% of the run, the 30 mismatch samples of the ratio 8.5%, the model 8.3% and the regate bench 7.6%, most of it one run at fast.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. It also netlists the testbench schematic with xschem. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 9022802, which adds the testbench and its planted fault (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`, on 8 cores), was green in 2602 s of wall time and 116.3 CPU-minutes (113.8 user and 2.5 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The testbench and its fault take 10 CPU-minutes each and run one after the other on one core, which adds about 21 minutes of wall time, and the datasheet's table of characteristics and the model records, written again from this run of `signoff/wolframcup.toml`, came out the same as from the run of 2c8727f, to the last digit. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system). A run on commit 5b2ed6a, after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share in the run of 9022802: the proof takes 37% of the run, the testbench and its fault 17%, the model 7.1%, the 30 mismatch samples of the ratio 6.8% and the regate bench 6.3%, most of it one run at fast.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare`, `make -j3 detector LABEL=TEXT` (which writes `doc/detector.rst` and its plot `doc/detector.png`) and `make -j2 netlists`. Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
@@ -291,60 +291,62 @@ Runs too long for CI are started by hand and keep their logs in `build/`: `make 
 The table below gives the CPU time of every bench at each corner, of each planted fault's runs and of every other step of one CI run, and `python3 -m doc.cputime CLONE LABEL` writes it from a clone after `.ci/run`.
 
 <!-- cpu table, written by doc/cputime.py -->
-CPU time of the CI run of 2c8727f, in seconds for each bench at each corner and in CPU-minutes for each step.
+CPU time of the CI run of 9022802, in seconds for each bench at each corner and in CPU-minutes for each step.
 
 | Step | tt | slow | fast | samples | CPU-minutes | share |
 |---|---|---|---|---|---|---|
 | setup (apt-get, pip) |  |  |  |  | 0.06 | 0.1 % |
-| builds (make all) |  |  |  |  | 0.44 | 0.5 % |
-| pytest |  |  |  |  | 0.97 | 1.0 % |
-| kit-rule measurement |  |  |  |  | 0.61 | 0.6 % |
-| bias startup | 2.5 | 2.4 | 2.5 |  | 0.12 | 0.1 % |
-| bias other checks |  |  |  |  | 0.24 | 0.3 % |
+| builds (make all) |  |  |  |  | 0.48 | 0.4 % |
+| pytest |  |  |  |  | 1.36 | 1.2 % |
+| kit-rule measurement |  |  |  |  | 0.63 | 0.5 % |
+| bias startup | 2.4 | 2.5 | 2.5 |  | 0.12 | 0.1 % |
+| bias other checks |  |  |  |  | 0.28 | 0.2 % |
+| channel testbench | 599.4 |  |  |  | 9.99 | 8.6 % |
+| channel routes | 0.2 |  |  |  | 0.00 | 0.0 % |
 | channel coupling | 0.1 |  |  |  | 0.00 | 0.0 % |
-| channel routes | 0.1 |  |  |  | 0.00 | 0.0 % |
 | channel fault s3_beside_sum (coupling) | 0.1 |  |  |  | 0.00 | 0.0 % |
-| channel other checks |  |  |  |  | 0.47 | 0.5 % |
-| core core_leakage | 1.1 | 1.0 | 1.3 |  | 0.06 | 0.1 % |
+| channel fault symbol_rst_s3_swapped (testbench) | 606.6 |  |  |  | 10.11 | 8.7 % |
+| channel other checks |  |  |  |  | 0.75 | 0.6 % |
+| core core_leakage | 1.1 | 1.1 | 1.4 |  | 0.06 | 0.1 % |
 | core coupling | 0.1 |  |  |  | 0.00 | 0.0 % |
-| core other checks |  |  |  |  | 0.27 | 0.3 % |
-| follower follower | 3.3 | 3.1 | 3.4 |  | 0.16 | 0.2 % |
-| follower other checks |  |  |  |  | 0.27 | 0.3 % |
-| lshift lshift | 4.2 | 4.2 | 4.3 |  | 0.21 | 0.2 % |
-| lshift other checks |  |  |  |  | 0.25 | 0.3 % |
-| ota ota_gain | 17.4 | 23.3 | 17.6 |  | 0.97 | 1.0 % |
-| ota other checks |  |  |  |  | 0.29 | 0.3 % |
-| wolframcup proof | 812.8 | 953.2 | 808.3 |  | 42.91 | 44.8 % |
-| wolframcup ratio | 16.4 |  |  | 471.1 (30 runs) | 8.13 | 8.5 % |
-| wolframcup model | 140.9 (2 runs) | 187.2 (2 runs) | 148.3 (2 runs) |  | 7.94 | 8.3 % |
-| wolframcup regate | 35.9 | 22.1 | 377.7 |  | 7.26 | 7.6 % |
-| wolframcup train | 68.2 | 83.0 | 67.7 |  | 3.65 | 3.8 % |
-| wolframcup pedestal |  |  |  | 218.9 (30 runs) | 3.65 | 3.8 % |
-| wolframcup seq_flow | 89.4 |  |  |  | 1.49 | 1.6 % |
-| wolframcup wake | 22.9 | 29.2 | 22.3 |  | 1.24 | 1.3 % |
-| wolframcup leakage | 23.1 | 23.0 | 25.0 |  | 1.18 | 1.2 % |
-| wolframcup inl | 13.7 | 13.0 | 12.4 |  | 0.65 | 0.7 % |
-| wolframcup ota_gain | 12.7 | 13.2 | 12.7 |  | 0.64 | 0.7 % |
-| wolframcup supply_step | 18.9 |  | 18.5 |  | 0.62 | 0.7 % |
-| wolframcup noise | 7.3 | 10.7 | 8.7 |  | 0.44 | 0.5 % |
-| wolframcup supply | 8.2 (2 runs) | 3.8 | 3.8 |  | 0.26 | 0.3 % |
-| wolframcup short | 15.2 |  |  |  | 0.25 | 0.3 % |
-| wolframcup lshift | 4.1 | 4.8 | 4.5 |  | 0.22 | 0.2 % |
-| wolframcup loop | 3.1 | 3.7 | 3.7 |  | 0.18 | 0.2 % |
-| wolframcup startup | 2.8 | 2.8 | 2.6 |  | 0.14 | 0.1 % |
-| wolframcup follower | 3.0 | 2.5 | 2.5 |  | 0.13 | 0.1 % |
-| wolframcup seq_bench | 2.5 |  |  |  | 0.04 | 0.0 % |
-| wolframcup seq_reset | 1.1 |  |  |  | 0.02 | 0.0 % |
-| wolframcup fault boost_uncompensated (loop) | 3.6 | 4.1 | 4.2 |  | 0.20 | 0.2 % |
-| wolframcup fault noise_powered_down (noise) | 1.3 | 1.7 | 2.0 |  | 0.08 | 0.1 % |
-| wolframcup fault overlap_s3 (seq_bench) | 2.4 |  |  |  | 0.04 | 0.0 % |
-| wolframcup fault tg_wells_at_vdd (model) | 65.9 | 65.3 | 77.7 |  | 3.48 | 3.6 % |
-| wolframcup fault tg_wells_at_vdd_budget (model) | 67.8 | 64.2 | 78.5 |  | 3.51 | 3.7 % |
-| wolframcup other checks |  |  |  |  | 2.00 | 2.1 % |
+| core other checks |  |  |  |  | 0.32 | 0.3 % |
+| follower follower | 3.0 | 3.0 | 3.0 |  | 0.15 | 0.1 % |
+| follower other checks |  |  |  |  | 0.25 | 0.2 % |
+| lshift lshift | 4.5 | 4.0 | 4.0 |  | 0.21 | 0.2 % |
+| lshift other checks |  |  |  |  | 0.24 | 0.2 % |
+| ota ota_gain | 17.9 | 25.9 | 16.6 |  | 1.01 | 0.9 % |
+| ota other checks |  |  |  |  | 0.26 | 0.2 % |
+| wolframcup proof | 809.1 | 934.2 | 816.2 |  | 42.66 | 36.7 % |
+| wolframcup model | 145.7 (2 runs) | 195.8 (2 runs) | 152.9 (2 runs) |  | 8.24 | 7.1 % |
+| wolframcup ratio | 17.3 |  |  | 456.0 (30 runs) | 7.89 | 6.8 % |
+| wolframcup regate | 37.3 | 24.5 | 376.4 |  | 7.30 | 6.3 % |
+| wolframcup pedestal |  |  |  | 228.7 (30 runs) | 3.81 | 3.3 % |
+| wolframcup train | 68.8 | 84.8 | 67.0 |  | 3.68 | 3.2 % |
+| wolframcup seq_flow | 101.5 |  |  |  | 1.69 | 1.5 % |
+| wolframcup leakage | 23.6 | 26.2 | 27.1 |  | 1.28 | 1.1 % |
+| wolframcup wake | 22.9 | 27.9 | 21.2 |  | 1.20 | 1.0 % |
+| wolframcup supply_step | 20.1 |  | 19.4 |  | 0.66 | 0.6 % |
+| wolframcup ota_gain | 13.0 | 12.9 | 12.4 |  | 0.64 | 0.5 % |
+| wolframcup inl | 12.5 | 11.8 | 11.5 |  | 0.60 | 0.5 % |
+| wolframcup noise | 7.1 | 10.7 | 8.0 |  | 0.43 | 0.4 % |
+| wolframcup short | 15.3 |  |  |  | 0.25 | 0.2 % |
+| wolframcup supply | 7.6 (2 runs) | 3.6 | 3.7 |  | 0.25 | 0.2 % |
+| wolframcup lshift | 4.9 | 4.9 | 4.7 |  | 0.24 | 0.2 % |
+| wolframcup loop | 3.2 | 3.9 | 3.8 |  | 0.18 | 0.2 % |
+| wolframcup follower | 2.6 | 2.9 | 3.1 |  | 0.14 | 0.1 % |
+| wolframcup startup | 2.6 | 2.6 | 2.6 |  | 0.13 | 0.1 % |
+| wolframcup seq_bench | 2.2 |  |  |  | 0.04 | 0.0 % |
+| wolframcup seq_reset | 1.2 |  |  |  | 0.02 | 0.0 % |
+| wolframcup fault boost_uncompensated (loop) | 3.2 | 3.9 | 3.9 |  | 0.18 | 0.2 % |
+| wolframcup fault noise_powered_down (noise) | 1.3 | 1.7 | 1.8 |  | 0.08 | 0.1 % |
+| wolframcup fault overlap_s3 (seq_bench) | 2.0 |  |  |  | 0.03 | 0.0 % |
+| wolframcup fault tg_wells_at_vdd (model) | 58.9 | 59.1 | 77.2 |  | 3.25 | 2.8 % |
+| wolframcup fault tg_wells_at_vdd_budget (model) | 58.1 | 57.4 | 77.9 |  | 3.22 | 2.8 % |
+| wolframcup other checks |  |  |  |  | 1.93 | 1.7 % |
 | make test outside its recipe |  |  |  |  | 0.00 | 0.0 % |
-| total |  |  |  |  | 95.78 | 100 % |
+| total |  |  |  |  | 116.32 | 100 % |
 
-The run summed 95.8 CPU-minutes (93.7 user and 2.1 system).
+The run summed 116.3 CPU-minutes (113.8 user and 2.5 system).
 <!-- end of cpu table -->
 
 ## Tools
