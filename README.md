@@ -2,7 +2,7 @@
 
 wolframcup is one channel of a dual-range gated charge integrator on IHP SG13G2 that reads a tungsten Faraday cup at picoampere level. The detector current flows into a summing node held at a 1.5 V reference by a folded-cascode OTA with a PMOS input pair. One 1 pF cap_cmim unit integrates in the low range (1 pC for a 1 V swing) and eight units in the high range (8 pC). A T-configuration reset switch clears the feedback capacitance, and a second T cell switches the seven extra units. A PMOS source follower drives the ADC sampling load, a beta-multiplier bias feeds the OTA and the follower, and a 1.2 V SystemVerilog sequencer drives every switch through level shifters. The analog path uses 3.3 V sg13_hv devices and runs from 3.0 to 3.6 V over -40 to 85 C.
 
-This is release 0.6. The whole channel is hand-written transistor-level SPICE, every analog block is drawn by a klayout.db script of its own (`layout/core.py`, `layout/ota_core.py`, `layout/gain_boost.py`, `layout/follower.py`, `layout/bias.py`, `layout/lshift.py`) that shares `layout/kit.py`, and `layout/channel.py` places them with the kit's 1.2 V buffer and inverter cells as one macro, routes it and writes its LEF abstract. Each drawn block passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own with one row on the block alone, the macro passes them with signoff's abstract check in `signoff/channel.toml` with rows on its coupling, and every bench of the channel simulates the extracted macro. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow, and is placed beside the macro by the chip's own flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
+This is release 0.7. The whole channel is hand-written transistor-level SPICE, every analog block is drawn by a klayout.db script of its own (`layout/core.py`, `layout/ota_core.py`, `layout/gain_boost.py`, `layout/follower.py`, `layout/bias.py`, `layout/lshift.py`) that shares `layout/kit.py`, and `layout/channel.py` places them with the kit's 1.2 V buffer and inverter cells as one macro, routes it and writes its LEF abstract. Each drawn block passes the kit's DRC, Magic extraction and netgen LVS in a configuration of its own with one row on the block alone, the macro passes them with signoff's abstract check in `signoff/channel.toml` with rows on its coupling, and every bench of the channel simulates the extracted macro. An xschem symbol of the macro and a testbench schematic of one window, netlisted by `make`, run in `signoff/channel.toml` on the extracted macro. A Python error model (`model/`) takes its parameters from block runs at each corner and is held against the transistors. The sequencer has a self-checking testbench around a reference model, a reset test in Icarus, and a pass through the kit's stock OpenROAD flow, and is placed beside the macro by the chip's own flow. The reference manual for a designer who places the channel is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  channel macro, 350 x 342 um (layout/channel.py)
@@ -25,7 +25,7 @@ This is release 0.6. The whole channel is hand-written transistor-level SPICE, e
 
 ## Results
 
-Every figure below comes from the CI run of commit 2c8727f (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/bias.toml`, `signoff/channel.toml`, `signoff/core.toml`, `signoff/follower.toml`, `signoff/lshift.toml`, `signoff/ota.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The six configurations of the drawn blocks and the macro ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with all 35 row items met and one planted fault entry open as a listed miss (Planted faults below). Every channel bench simulates the drawn macro's flat extraction, with every analog block, the kit's 1.2 V cells in front of the level shifters and the routes between them, the fingers of each transistor merged (Channel macro below), and signoff's own tables label those figures "configured", its word for a netlist given by an `extracted` key. The Layout column names what a bench simulates drawn: the macro, or the blocks of a block bench, which are extracted alone. Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
+Every figure below comes from the CI run of commit 2c8727f, and the CI run of 9022802 gave the same characteristics and model records (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on `signoff/bias.toml`, `signoff/channel.toml`, `signoff/core.toml`, `signoff/follower.toml`, `signoff/lshift.toml`, `signoff/ota.toml` and `signoff/wolframcup.toml`), at the corners tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V) and fast (ff, 85 C, 3.6 V), with the row's own temperature where it names one. The six configurations of the drawn blocks and the macro ended in SIGNOFF PASS and `signoff/wolframcup.toml` in SIGNOFF OPEN, with all 35 row items met and one planted fault entry open as a listed miss (Planted faults below). Every channel bench simulates the drawn macro's flat extraction, with every analog block, the kit's 1.2 V cells in front of the level shifters and the routes between them, the fingers of each transistor merged (Channel macro below), and signoff's own tables label those figures "configured", its word for a netlist given by an `extracted` key. The Layout column names what a bench simulates drawn: the macro, or the blocks of a block bench, which are extracted alone. Rows with mismatch give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples at tt.
 
 | Row | Bench | Layout | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|
