@@ -7,7 +7,7 @@ from pathlib import Path
 from wolframcup import measure
 from wolframcup.coupling import CouplingError, between, read_extraction
 from wolframcup.measure import MeasureError, read_table
-from wolframcup.post import read_scalars
+from wolframcup.post import calibrated_leakage, read_scalars
 
 TABLE = "leakage_nodes.txt"
 TIMES = "leakage_nodes_times.txt"
@@ -46,22 +46,14 @@ def voltages(table):
     return nets
 
 
-def node_slopes(table, start, stop):
-    """straight-line slope of every node voltage over the window, in V/s"""
-    return {net: measure.slope(table["time"], values, start, stop) for net, values in voltages(table).items()}
-
-
 def window(folder):
     """leakage, low-range capacitance, C0's series resistance and node slopes of one run"""
     folder = Path(folder)
     table = read_table(folder / TABLE)
     times = read_scalars(folder / TIMES)
-    slopes = node_slopes(table, times["t_leak"], times["t_half"])
-
-    # the first 4 us of the calibration current carry the input network's step
-    output_slope = measure.slope(table["time"], voltages(table)["vout"], times["t_cal"] + 4e-6, times["t_cal_end"] - 1e-6)
-    feedback = measure.capacitance(times["i_cal_low"], output_slope)
-    leak = measure.input_current(feedback, slopes["vout"])
+    nets = voltages(table)
+    slopes = {net: measure.slope(table["time"], values, times["t_leak"], times["t_half"]) for net, values in nets.items()}
+    leak, feedback = calibrated_leakage(table["time"], nets["vout"], times, 0.0, times["i_cal_low"])
 
     if times["c0_series"] > 0 and abs(times["r_c0"] / times["c0_series"] - 1) > 1e-9:
         raise MeasureError(f"C0's series resistor reads {times['r_c0']} Ohm, not the {times['c0_series']} Ohm asked")

@@ -63,6 +63,15 @@ def pedestal(folder):
     }
 
 
+def calibrated_leakage(t, v, times, start, current):
+    """input current and feedback capacitance of the half of a leakage record that begins at start"""
+    # the first 4 us of the calibration current carry the input network's step
+    output_slope = measure.slope(t, v, start + times["t_cal"] + 4e-6, start + times["t_cal_end"] - 1e-6)
+    feedback = measure.capacitance(current, output_slope)
+    leak = measure.input_current(feedback, measure.slope(t, v, start + times["t_leak"], start + times["t_half"]))
+    return leak, feedback
+
+
 def leakage(folder):
     table = read_table(folder / "leakage.txt")
     times = read_scalars(folder / "leakage_times.txt")
@@ -72,10 +81,7 @@ def leakage(folder):
         ("leak_pa", "c_low_pf", 0.0, times["i_cal_low"]),
         ("leak_high_pa", "c_high_pf", times["t_half"], times["i_cal_high"]),
     ):
-        # the first 4 us of the calibration current carry the input network's step
-        output_slope = measure.slope(t, v, start + times["t_cal"] + 4e-6, start + times["t_cal_end"] - 1e-6)
-        feedback = measure.capacitance(current, output_slope)
-        leak = measure.input_current(feedback, measure.slope(t, v, start + times["t_leak"], start + times["t_half"]))
+        leak, feedback = calibrated_leakage(t, v, times, start, current)
         figures[leak_name] = leak * 1e12
         figures[c_name] = feedback * 1e12
     return figures
