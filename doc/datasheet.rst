@@ -121,10 +121,10 @@ Operating conditions
      - 10
      -
      - MHz
-   * - detector capacitance at ``iin``, with the 16-clock reset (Detector capacitance below)
+   * - detector capacitance at ``iin``
      - 6
      - 10
-     - 450
+     - 10
      - pF
    * - ADC sampling load on ``vout``: switch and capacitor
      -
@@ -180,7 +180,7 @@ The sequencer counts clocks of ``clk``. ``en``, ``gate`` and ``range_hi`` pass t
      - s3 opens
      - 1
    * - earliest next opening of the reset
-     - reset closes, or the last range change
+     - reset closes, or the last range change after WAKE
      - 16
 
 ::
@@ -197,7 +197,7 @@ The diagram is taken from an Icarus run of ``rtl/sequencer.sv``, one character t
 
 The beam must start after ``sample`` falls, which is at most 8 clocks (800 ns) after ``gate`` rises when the reset has already been closed for 16 clocks. ``gate`` must therefore lead the beam by at least 8 clocks. Charge that arrives during ``hold`` is integrated too, since the channel has no input switch, so the beam should end before ``gate`` falls. A ``gate`` that rises while the reset is still counting, in WAKE or in the exit from HOLD, is held pending and served once the count allows it. A ``gate`` that falls while ``sample`` is high ends the window only after the strobe, so that every window has both reads.
 
-The range is taken only while the reset is closed, with s2 and the high-range switch one clock apart (break before make), and every change restarts the 16-clock reset count. ``range_hi`` moving during a window takes effect after that window.
+The range is taken only while the reset is closed, with s2 and the high-range switch one clock apart (break before make), and every change after WAKE restarts the 16-clock reset count. The range taken in WAKE is followed only by the rest of WAKE. ``range_hi`` moving during a window takes effect after that window.
 
 ADC load
 --------
@@ -214,17 +214,17 @@ With ``en`` low the sequencer sleeps with its clock gated, the bias, OTA and fol
 Detector capacitance
 --------------------
 
-Every bench holds a detector of 10 pF with 100 GOhm at ``iin``. A Faraday cup on a cable adds the cable's capacitance, about 100 pF a metre of coaxial cable. A smaller detector raises the integrator's feedback factor and its loop crossing, and a larger one raises the noise gain of the OTA and slows the summing node's settling while the reset is closed. The sweep of doc/detector.rst (``make detector``, outside CI) gives the reset's residue, the output noise, the input charge noise and the phase margins for 1 to 1000 pF at every corner. Its figures below come from the extracted macro (the loop deck from the extracted leaves), on the tree of commit f8e98cc with the detector sweep's working changes.
+Every bench holds a detector of 10 pF with 100 GOhm at ``iin``. Every read of this datasheet was taken with 10 pF. A Faraday cup on a cable adds the cable's capacitance, about 100 pF a metre of coaxial cable. A smaller detector raises the integrator's feedback factor and its loop crossing, and a larger one raises the noise gain of the OTA and slows the summing node's settling while the reset is closed. The sweep of doc/detector.rst (``make detector``, outside CI) gives the reset's residue, the output noise, the input charge noise and the phase margins for 1 to 1000 pF at every corner. Its figures below come from the extracted macro (the loop deck from the extracted leaves), on the tree of commit f8e98cc with the detector sweep's working changes.
 
 Below 6 pF the integrator's phase margin falls under 60 deg (59.1 deg at 5 pF at fast in the sweep, and 63.9 deg at 6 pF in a loop run on commit 5673128), and with 1 pF the reset leaves up to 19.2 mV after a full-scale window (slow). The low-range output noise grows roughly as the square root of the detector capacitance, a little faster above 100 pF, and passes the 0.5 mV of the specification between 10 and 20 pF at tt and fast (0.50 and 0.60 mV at 20 pF).
 
-The shortest reset (16 clocks, 1.6 us) clears a full-scale high-range window (8 pC) to within 1 mV at every corner for a detector of up to 450 pF, which is a 10 pF cup on about 4.4 m of such cable. There the low-range output noise is 2.29 to 3.52 mV rms, or 2.5 to 3.2 fC at the input. The first swept detector beyond it, 460 pF, leaves -1.02 mV at slow. The residue grows steeply with the capacitance, from under 0.1 mV at 200 pF to about 10 mV at 1000 pF.
+The residues below are ``vout`` 0.4 to 0.7 us after the reset reopens, with the switches driven by bench sources and the ADC switch held closed, and are not reads. With 450 pF a double-sampled read through the ADC load fails. The integrator has not recovered from the ADC's kick when ``sample`` falls, the first window after a wake opens before the summing node has settled, and with the sequencer's own timing the shortest reset leaves more than 1 mV at fast. In the regate deck the shortest reset (16 clocks, 1.6 us) leaves a full-scale high-range window (8 pC) within 1 mV at every corner with up to 450 pF, which is a 10 pF cup on about 4.4 m of such cable, and 460 pF leaves -1.02 mV at slow. With 450 pF the low-range output noise is 2.29 to 3.52 mV rms, or 2.5 to 3.2 fC at the input. The residue grows steeply with the capacitance, from under 0.1 mV at 200 pF to about 10 mV at 1000 pF.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest detector within 1 mV (pF)
+     - Largest detector within 1 mV (``vout`` 0.4 to 0.7 us after the reopening), pF
      - Residue there (mV)
      - Next swept detector (pF)
      - Residue there (mV)
@@ -248,7 +248,7 @@ The shortest reset (16 clocks, 1.6 us) clears a full-scale high-range window (8 
      - -3.37
      - 3.52
 
-A larger detector needs a longer reset. The reset stays closed while ``gate`` is low and for at least 16 clocks: it closes 8 to 9 clocks after ``gate`` falls and opens 2 to 3 clocks after ``gate`` rises (Window timing above). Holding ``gate`` low between windows for at least 71 clocks (7.1 us at 10 MHz) therefore gives a reset of at least 64 clocks, at the cost of that dead time. The sequencer can instead be rebuilt with ``RESET_CLOCKS`` set to 64 in ``rtl/sequencer.sv``, which holds every reset for at least 64 clocks whatever ``gate`` does. The regate deck with a 6.4 us reset (``signoff sim signoff/wolframcup.toml regate --corner CORNER --at cdet=1000p --at t_reset=6.4u`` on the same tree) left -0.31, -0.03 and 0.24 mV at slow, tt and fast with 1000 pF, while a 3.2 us reset left -1.15 mV at slow with 700 pF. A longer reset does not lower the noise, which with 1000 pF is 3.8 to 5.9 mV rms (4.3 to 5.4 fC at the input).
+A longer reset lowers the residue. The reset stays closed while ``gate`` is low and for at least 16 clocks: it closes 8 to 9 clocks after ``gate`` falls and opens 2 to 3 clocks after ``gate`` rises (Window timing above). Holding ``gate`` low between windows for at least 71 clocks (7.1 us at 10 MHz) therefore gives a reset of at least 64 clocks, at the cost of that dead time. The sequencer can instead be rebuilt with ``RESET_CLOCKS`` set to 64 in ``rtl/sequencer.sv``, which holds every reset for at least 64 clocks whatever ``gate`` does. The regate deck with a 6.4 us reset (``signoff sim signoff/wolframcup.toml regate --corner CORNER --at cdet=1000p --at t_reset=6.4u`` on the same tree) left -0.31, -0.03 and 0.24 mV at slow, tt and fast with 1000 pF, while a 3.2 us reset left -1.15 mV at slow with 700 pF. These residues come from the same deck and instants as the table's, and a read with such a detector fails as above. A longer reset does not lower the noise, which with 1000 pF is 3.8 to 5.9 mV rms (4.3 to 5.4 fC at the input).
 
 .. image:: detector.png
 
@@ -381,4 +381,4 @@ Open items
 
 Every row of the specification is met at every corner in the CI runs of 2c8727f and 9022802, and ``signoff/bias.toml``, ``signoff/channel.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
 
-Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and one above 450 pF needs a reset longer than 16 clocks (Detector capacitance). The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.
+Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and every read was taken with 10 pF. With a larger detector a read fails (Detector capacitance). The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

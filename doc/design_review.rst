@@ -321,7 +321,7 @@ A clean clone's CI run of release 0.4 was read with the netlists of the new leav
    * - G2
      - No record says how the 16-clock reset clears a full-scale high-range window as the detector grows with its cable, and a large detector leaves a residue far above 1 mV.
      - serious
-     - ``make detector`` sweeps the detector from 1 to 1000 pF at every corner on the extracted macro with the regate, noise and loop benches. The 16-clock reset clears a full-scale high-range window within 1 mV up to 450 pF, where the low-range noise is 2.29 to 3.52 mV rms, and 460 pF leaves -1.02 mV at slow. The datasheet states that limit, and a reset of at least 64 clocks (``gate`` held low for 71 clocks, or ``RESET_CLOCKS`` of 64) beyond it.
+     - ``make detector`` sweeps the detector from 1 to 1000 pF at every corner on the extracted macro with the regate, noise and loop benches. The 16-clock reset clears a full-scale high-range window within 1 mV up to 450 pF, where the low-range noise is 2.29 to 3.52 mV rms, and 460 pF leaves -1.02 mV at slow. That residue, taken without the ADC's kick, is not a read: a read with 450 pF fails, so the datasheet limits the detector to 10 pF, with which every read was taken.
      - The sweep on the tree of commit f8e98cc with its working changes, in doc/detector.rst and doc/detector.png, and ``tests/test_detector.py``.
    * - G3
      - The same commit summed 94.4 CPU-minutes in the project's run and 124.5 on a slower machine, so the 150 CPU-minute budget is nearer than one run suggests.

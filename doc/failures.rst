@@ -198,7 +198,7 @@ Magic's netlist of the macro read 0.037 pA more leakage out of ``sum`` than the 
 Residue after the reset with a large detector
 ---------------------------------------------
 
-With a large detector the summing node settles slowly while the reset is closed, so the 16-clock reset (1.6 us) leaves -1.02 mV after a full-scale high-range window with 460 pF at slow, and -11.8 mV with 1000 pF (``make detector``, on the tree of commit f8e98cc with the sweep's working changes). At 1000 pF and slow the residue falls to -4.0 mV with a 3.2 us reset and to -0.31 mV with 6.4 us. The datasheet limits the detector to 450 pF with the 16-clock reset and gives a reset of at least 64 clocks for a larger one.
+With a large detector the summing node settles slowly while the reset is closed, so the 16-clock reset (1.6 us) leaves -1.02 mV after a full-scale high-range window with 460 pF at slow, and -11.8 mV with 1000 pF (``make detector``, on the tree of commit f8e98cc with the sweep's working changes). At 1000 pF and slow the residue falls to -4.0 mV with a 3.2 us reset and to -0.31 mV with 6.4 us. The datasheet gives a reset of at least 64 clocks to lower the residue, and limits the detector to 10 pF, since a double-sampled read with 450 pF fails.
 
 xschem and the machine's kit
 ----------------------------

@@ -87,7 +87,7 @@ The `inl` bench integrates 1 pC (10 nA for 100 us) in the low range and prints `
 | input charge noise, high range | 0.895 fC, 5587 e | 0.862 fC, 5379 e | 0.883 fC, 5512 e |
 | read move for `vdd` 50 mV up and down, as input charge | -0.089 and 0.086 fC | | -0.088 and 0.077 fC |
 
-The detector sweep of [doc/detector.rst](doc/detector.rst) (`make -j3 detector`, once outside CI, on the extracted macro and, for the loop deck, the extracted leaves, on the tree of commit f8e98cc with the detector sweep's working changes, 1606 s of wall time and 80.5 CPU-minutes) gives the residue that the 16-clock reset leaves after a full-scale high-range window, the noise and the phase margins for a detector of 1 to 1000 pF at every corner. The integrator's phase margin falls under 60 deg below 6 pF (63.9 deg at 6 pF at fast, `signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p` on commit 5673128), the low-range noise passes 0.5 mV between 10 and 20 pF at tt and fast, and the reset clears the window to within 1 mV at every corner up to 450 pF (-1.02 mV at slow with 460 pF, where the low-range noise is already 2.3 to 3.5 mV rms). A detector of 6 to 10 pF therefore meets every row, a larger one reads with more noise, and one above 450 pF needs a longer reset, as the datasheet's section on detector capacitance describes ([doc/failures.rst](doc/failures.rst), phase margin with a small detector).
+The detector sweep of [doc/detector.rst](doc/detector.rst) (`make -j3 detector`, once outside CI, on the extracted macro and, for the loop deck, the extracted leaves, on the tree of commit f8e98cc with the detector sweep's working changes, 1606 s of wall time and 80.5 CPU-minutes) gives the residue that the 16-clock reset leaves after a full-scale high-range window, the noise and the phase margins for a detector of 1 to 1000 pF at every corner. The integrator's phase margin falls under 60 deg below 6 pF (63.9 deg at 6 pF at fast, `signoff sim signoff/wolframcup.toml loop --corner tt,slow,fast --at cdet=6p,7p` on commit 5673128), the low-range noise passes 0.5 mV between 10 and 20 pF at tt and fast, and the regate deck's residue stays within 1 mV at every corner up to 450 pF (-1.02 mV at slow with 460 pF, where the low-range noise is already 2.3 to 3.5 mV rms). That limit is the residue in `vout` 0.4 to 0.7 us after the reset reopens, with the switches driven by bench sources and the ADC switch held closed, and not a read: with 450 pF a double-sampled read through the ADC load fails, as the datasheet's section on detector capacitance describes. Every read was taken with 10 pF. The datasheet's operating conditions give 6 to 10 pF, the 6 pF from the phase margin ([doc/failures.rst](doc/failures.rst), phase margin with a small detector).
 
 ### Window train
 
