@@ -379,6 +379,6 @@ The testbench ``xschem/channel_tb.sch`` holds one low-range window of 10 pA for 
 Open items
 ----------
 
-Every row of the specification is met at every corner in the CI runs of 2c8727f and 9022802, and ``signoff/bias.toml``, ``signoff/channel.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
+Every row of the specification is met at every corner in the CI runs of 2c8727f, 9022802 and eb0b592, and ``signoff/bias.toml``, ``signoff/channel.toml``, ``signoff/core.toml``, ``signoff/follower.toml``, ``signoff/lshift.toml`` and ``signoff/ota.toml`` are signed off. ``signoff/wolframcup.toml`` ends in SIGNOFF OPEN for one reason. The planted slip that puts the wells of the TG1 and TGa PMOS at ``vdd`` moves the model's leakage to 0.43 to 1.15 pA at 85 C, which does not fail the 2 pA row that it was aimed at. It stays in ``signoff/pending`` as a listed miss, and the same patch is caught by the model's leakage budget of 0.5 pA.
 
 Every figure of the channel comes from the drawn macro's flat extraction. The loop's phase margins are taken with the OTA's leaves joined by the loop deck's estimate of 25 fF a net, which the macro's rows show to bound the drawn routes. A detector below 6 pF leaves the integrator under 60 deg of phase margin, and every read was taken with 10 pF. With a larger detector a read fails (Detector capacitance). The noise figure is a ``.noise`` estimate at the integrating operating point, because ngspice has no periodic noise analysis. The sequencer's timing comes from the stock flow with one extraction of its wiring for both corners.

@@ -282,7 +282,7 @@ The tests are the unit tests of the measurement code, the coupling figures, the 
 
     make test
 
-Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. It also netlists the testbench schematic with xschem. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of 9022802, which adds the testbench and its planted fault (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`, on 8 cores), was green in 2602 s of wall time and 116.3 CPU-minutes (113.8 user and 2.5 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The testbench and its fault take 10 CPU-minutes each and run one after the other on one core, which adds about 21 minutes of wall time, and the datasheet's table of characteristics and the model records, written again from this run of `signoff/wolframcup.toml`, came out the same as from the run of 2c8727f, to the last digit. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system). A run on commit 5b2ed6a, after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share in the run of 9022802: the proof takes 37% of the run, the testbench and its fault 17%, the model 7.1%, the 30 mismatch samples of the ratio 6.8% and the regate bench 6.3%, most of it one run at fast.
+Either command can run first on a fresh machine: both start with `build/setup.done`, whose rule installs the Python packages of `requirements.txt` with pip and the `patch` tool of the planted faults where it is missing. `make` builds the sequencer, the layouts of the blocks and of the macro with its abstract, Magic's netlists of the OTA's leaves, the follower and the macro (`signoff extract`, so `signoff` must be on the machine) and their merged copies. It also netlists the testbench schematic with xschem. `.ci/run` installs what is missing, builds them and runs `make test`. The CI run of eb0b592, which changes only the docs, the detector page's writer and one of its tests (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`, on 8 cores of an Intel Xeon at 2.0 GHz), was green with the same verdicts, and the table of characteristics and the model records written from it are the same as from the run of 2c8727f. It took 5962 s of wall time and 250.2 CPU-minutes (246.9 user and 3.3 system), over the 150 CPU-minute budget: every step took 1.4 to 2.8 times its CPU time in the run of 9022802 and every bench 1.8 to 2.8 times, from bias startup (4.5 s against 2.4 s at tt) to the proof (88.6 against 42.7 CPU-minutes). The decks are those of 9022802, so the difference lies with the machine, although the two were not timed on one machine. The table below stays that of 9022802. The CI run of 9022802, which adds the testbench and its planted fault (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`, on 8 cores), was green in 2602 s of wall time and 116.3 CPU-minutes (113.8 user and 2.5 system), against the 150 CPU-minutes that keep a 2-core machine within its 120 minutes. The testbench and its fault take 10 CPU-minutes each and run one after the other on one core, which adds about 21 minutes of wall time, and the datasheet's table of characteristics and the model records, written again from this run of `signoff/wolframcup.toml`, came out the same as from the run of 2c8727f, to the last digit. The CI run of 2c8727f (`time bash .ci/run` in a clean clone with an empty HOME, on 8 cores) took 1365 s of wall time and 95.8 CPU-minutes (93.7 user and 2.1 system). A run on commit 5b2ed6a, after a clean-up that rebuilds the same macro and abstract shape for shape (`git clone . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) bash .ci/run`), was green in 1284 s of wall time and 91.0 CPU-minutes (89.1 user and 1.9 system), with the same values in every row of both configurations. A run on commit 7a18971, which changed only the docs, a blank line of the macro's script and the note of one planted fault, was green in 1316 s and 92.6 CPU-minutes (90.6 user and 2.0 system), with the same values in every row. The first run of the macro, on commit ffa2680, took 1309 s and 94.4 CPU-minutes and failed on the two faults that the design failures describe (first sign-off run of the macro). Release 0.5 summed 92.9 to 94.6 CPU-minutes in three runs, so the macro, its configuration and its flat netlist in every channel bench add about 2 CPU-minutes. The table below gives each bench's share in the run of 9022802: the proof takes 37% of the run, the testbench and its fault 17%, the model 7.1%, the 30 mismatch samples of the ratio 6.8% and the regate bench 6.3%, most of it one run at fast.
 
 Runs too long for CI are started by hand and keep their logs in `build/`: `make -j2 crossings LABEL=TEXT` (which also rewrites `doc/crossings.rst`), `make -j2 mismatch`, `make -j2 compare`, `make -j3 detector LABEL=TEXT` (which writes `doc/detector.rst` and its plot `doc/detector.png`) and `make -j2 netlists`. Each log depends on the built layouts, so a layout rebuilt after a run makes the next `make` of the same target run it again. `make layout_plots` redraws the layout plots. `make seq_flow` runs the sequencer's flow alone. `make records RUN=FOLDER LABEL=TEXT` writes the model records, the datasheet's table of characteristics and its plots from the out folder of one sign-off run of `signoff/wolframcup.toml`, and names that run on each of them.
 
