@@ -249,7 +249,7 @@ def write(output, label, logs):
         f"The figures were made on {label} by ``make detector``, which runs "
         "``signoff sim signoff/wolframcup.toml BENCH --corner CORNER --at cdet=C`` once for each bench, corner and "
         "capacitance. The regate and noise decks simulate the channel macro and the loop deck the leaves that it calls "
-        f"directly. {views(runs)} The reset's limit of 1 mV below is the residue in ``vout`` 0.4 to 0.7 us after the "
+        f"directly. {views(runs)} The reset's limit of {RESIDUE_LIMIT_MV:g} mV below is the residue in ``vout`` 0.4 to 0.7 us after the "
         "reset reopens, with the switches driven by bench sources and the ADC switch held closed, and not a read. "
         "With 450 pF a double-sampled read through the ADC load fails (datasheet, Detector capacitance), and every "
         "read of the datasheet was taken with 10 pF.",
